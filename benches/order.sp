@@ -1,0 +1,48 @@
+* order: supply order with EN high (second review of the plan, case 1). EN stays high; one run:
+*   E   0-125 us   VDD up, VDDD absent; VDDD ramps up 10-20 us: order "VDD first"
+*   F 125-250 us   VDD falls to 0 at 125 us (VDDD up), VDD ramps up again 135-145 us:
+*                  order "VDDD first"
+* Each order must give a full wake-up: the sequencer held in reset (ENS low) until EN and both
+* supplies are present, then the whole count to RDY.
+* Figures:
+*   order_rdy_clocks  least time from the start of the second supply's ramp to RDY's rise, in
+*                 clocks, over both orders; 0 if RDY is already high 2 us after the ramp ends.
+*                 The sequencer's count is 194 clocks from ENS; ENS rises during the ramp.
+*   order_vout_mv the larger of VP and VN just before the second ramp of each order (disabled)
+* Verilator starts the sequencer's registers at zero; random initial registers are tried in the
+* seq_rtl bench, with the reset that ENS drives here.
+* KLU, and a charge tolerance of 0.1 pC for the time-step control: about 3x fewer time points
+* than ngspice's default 0.01 pC; tran's dyn_c (against a DC twin) shows what it costs
+.option klu chgtol=1e-13
+.include $ROOT/spice/abotemp_analog.spice
+.include $ROOT/spice/abotemp.spice
+.model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"
+VVDD vdd 0 PWL(0 {vdd} 125u {vdd} 126u 0 135u 0 145u {vdd})
+VVDDD vddd 0 PWL(0 0 10u 0 20u {vddd})
+VCLK clks 0 PULSE(0 {vddd} 0.2u 2n 2n 248n 500n)
+RCLK clks clk 1k
+VEN en 0 {vddd}
+XDUT vdd vddd 0 en clk vp vn rdy abotemp
+XCVP vp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCVN vn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+.save v(vp) v(vn) v(rdy)
+.control
+optran 1 1 1 0 0 0
+tran 5n 250u 0 20n
+meas tran rdye find v(rdy) at=22u
+meas tran tre when v(rdy)={vddd/2} rise=1 from=10u
+meas tran rdyf find v(rdy) at=147u
+meas tran trf when v(rdy)={vddd/2} rise=1 from=135u
+let vmx = v(vp)*(v(vp) gt v(vn)) + v(vn)*(v(vn) ge v(vp))
+meas tran ve max vmx from=5u to=10u
+meas tran vf max vmx from=130u to=135u
+let ce = (tre - 10u)/500n*(rdye lt {vddd/2})
+let cf = (trf - 135u)/500n*(rdyf lt {vddd/2})
+let order_rdy_clocks = ce + (cf - ce)*(cf lt ce)
+let vw = abs(ve) + (abs(vf) - abs(ve))*(abs(vf) gt abs(ve))
+let order_vout_mv = vw*1e3
+echo "rdy clocks after the second ramp starts: VDD first $&ce, VDDD first $&cf"
+echo "order_rdy_clocks = $&order_rdy_clocks"
+echo "order_vout_mv = $&order_vout_mv"
+.endc
+.end

@@ -1,0 +1,63 @@
+* pd: power-down transient of the whole macro (design review R7). One run through these phases
+* (EN and VDDD at the corner's vddd):
+*   A   0-20 us    VDD up, VDDD absent, EN high     (reads as disabled)
+*   B  20-35 us    VDD up, VDDD absent, EN low
+*   C  35-60 us    VDDD ramps up 35-45 us, EN low   (both supplies, disabled)
+*   D  60-110 us   EN high at 60 us, EN falls at 90.13 us, mid-cycle and mid-sub-state
+* Figures:
+*   pd_ivdd_ua    largest mean current into VDD over the disabled windows (the last 5 us of A,
+*                 B and C, and 105-110 us after D)
+*   pd_ivddd_ua   mean current into VDDD in window C (EN low, both supplies), reported
+*   pd_vout_mv    largest of VP and VN over the same windows
+* The bridges between the sequencer and the analog part drive the vddd level whatever the VDDD
+* pin does, so with VDDD absent the driver sees live control inputs: the power-down set must
+* come from ENA alone. The supply orders with EN high are the order bench.
+* KLU, and a charge tolerance of 0.1 pC for the time-step control: about 3x fewer time points
+* than ngspice's default 0.01 pC; tran's dyn_c (against a DC twin) shows what it costs
+.option klu chgtol=1e-13
+.include $ROOT/spice/abotemp_analog.spice
+.include $ROOT/spice/abotemp.spice
+.model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"
+VVDD vdd 0 {vdd}
+VVDDD vddd 0 PWL(0 0 35u 0 45u {vddd})
+VCLK clks 0 PULSE(0 {vddd} 0.2u 2n 2n 248n 500n)
+RCLK clks clk 1k
+VEN en 0 PWL(0 {vddd} 20u {vddd} 20.002u 0 60u 0 60.002u {vddd} 90.13u {vddd} 90.132u 0)
+XDUT vdd vddd 0 en clk vp vn rdy abotemp
+XCVP vp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+XCVN vn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+.save v(vp) v(vn) i(vvdd) i(vvddd)
+.control
+optran 1 1 1 0 0 0
+tran 5n 110u 0 20n
+meas tran ia avg i(vvdd) from=15u to=20u
+meas tran ib avg i(vvdd) from=30u to=35u
+meas tran ic avg i(vvdd) from=55u to=60u
+meas tran id avg i(vvdd) from=105u to=110u
+meas tran iddc avg i(vvddd) from=55u to=60u
+let vmx = v(vp)*(v(vp) gt v(vn)) + v(vn)*(v(vn) ge v(vp))
+meas tran va max vmx from=15u to=20u
+meas tran vb max vmx from=30u to=35u
+meas tran vc max vmx from=55u to=60u
+meas tran vd max vmx from=105u to=110u
+let iw = abs(ia)
+let iw = iw + (abs(ib) - iw)*(abs(ib) gt iw)
+let iw = iw + (abs(ic) - iw)*(abs(ic) gt iw)
+let iw = iw + (abs(id) - iw)*(abs(id) gt iw)
+let vw = abs(va)
+let vw = vw + (abs(vb) - vw)*(abs(vb) gt vw)
+let vw = vw + (abs(vc) - vw)*(abs(vc) gt vw)
+let vw = vw + (abs(vd) - vw)*(abs(vd) gt vw)
+let pd_ivdd_ua = iw*1e6
+let pd_ivddd_ua = abs(iddc)*1e6
+let pd_vout_mv = vw*1e3
+let ia_ua = abs(ia)*1e6
+let ib_ua = abs(ib)*1e6
+let ic_ua = abs(ic)*1e6
+let id_ua = abs(id)*1e6
+echo "window currents into VDD, uA: A $&ia_ua B $&ib_ua C $&ic_ua D $&id_ua"
+echo "pd_ivdd_ua = $&pd_ivdd_ua"
+echo "pd_ivddd_ua = $&pd_ivddd_ua"
+echo "pd_vout_mv = $&pd_vout_mv"
+.endc
+.end

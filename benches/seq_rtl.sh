@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# seq_rtl: Verilator bench of the sequencer (signoff command bench, no corners).
+# Builds benches/seq_rtl_tb.sv with rtl/abotemp_seq.sv in $SIGNOFF_DIR (or build/seq_rtl)
+# and runs it from random register contents with a fixed seed. Prints `failures = N`
+# and `rdy_clocks = N`; exits non-zero when the build or the run fails or a figure is missing.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${SIGNOFF_DIR:-$root/build/seq_rtl}
+mkdir -p "$out"
+verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+  --x-initial unique --x-assign unique --top-module seq_rtl_tb \
+  --Mdir "$out/obj" "$root/benches/seq_rtl_tb.sv" "$root/rtl/abotemp_seq.sv" > "$out/build.log" 2>&1 \
+  || { echo "seq_rtl: verilator build failed, see $out/build.log" >&2; exit 1; }
+"$out/obj/Vseq_rtl_tb" +verilator+rand+reset+2 +verilator+seed+7 > "$out/sim.log" 2>&1 \
+  || { echo "seq_rtl: simulation failed, see $out/sim.log" >&2; exit 1; }
+grep '^FAIL' "$out/sim.log" || true
+for f in failures rdy_clocks; do
+  grep -E "^$f = [0-9]+$" "$out/sim.log" || { echo "seq_rtl: no figure $f in $out/sim.log" >&2; exit 1; }
+done

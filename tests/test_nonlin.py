@@ -1,0 +1,131 @@
+"""pytest cases of the nonlinearity module (tools/nonlin.py)."""
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import nonlin  # noqa: E402
+
+S0 = 233.35e-6  # V/K, (k/q) ln 15
+
+
+def write_sweep(path, vdiff, temps=None, substates=range(32), extra=""):
+    """A sweep whose every sub-state has v_high - v_low = vdiff(T), with a per-sub-state
+    offset that averages to zero over the 32 (as rotation and swap make it)."""
+    temps = list(range(-40, 130, 5)) if temps is None else temps
+    with open(path, "w") as fh:
+        for t in temps:
+            for s in substates:
+                offset = 1e-3 * (s - 15.5) / 15.5        # sums to zero over 0..31
+                v_low = 0.6 - 2e-3 * t + offset
+                fh.write(f"{t} {s} {v_low + vdiff(t) + offset:.12e} {v_low:.12e}\n")
+        fh.write(extra)
+    return path
+
+
+def run_cli(path):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "tools", "nonlin.py"), str(path)],
+                          capture_output=True, text=True)
+
+
+def figures(stdout):
+    return {k.strip(): float(v) for k, v in (line.split("=") for line in stdout.splitlines())}
+
+
+def test_straight_line_gives_zero(tmp_path):
+    p = write_sweep(tmp_path / "s.txt", lambda t: S0 * (t + 273.15))
+    r = run_cli(p)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert abs(f["nl_c"]) < 1e-6
+    assert f["slope_uv_per_c"] == pytest.approx(233.35, abs=1e-3)
+
+
+def test_bent_line_gives_its_known_deviation(tmp_path):
+    # A parabola c (T - Tm)^2 over -40..125 C fitted by a line: the largest residual
+    # of a sampled parabola is known in closed form through the fitted line; compute
+    # it independently here with the normal equations for the same points.
+    temps = list(range(-40, 130, 5))
+    c = 2e-9  # V/C^2
+    tm = 42.5
+
+    def v(t):
+        return S0 * (t + 273.15) + c * (t - tm) ** 2
+
+    p = write_sweep(tmp_path / "s.txt", v, temps)
+    n = len(temps)
+    xs = temps
+    ys = [v(t) for t in xs]
+    mx, my = sum(xs) / n, sum(ys) / n
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sum((x - mx) ** 2 for x in xs)
+    a = my - b * mx
+    expected = max(abs(y - a - b * x) for x, y in zip(xs, ys)) / b
+    # for a parabola sampled symmetrically about its vertex the line is flat in the
+    # bend, and the deviation is c*(range/2)^2 less the mean square: about 1.94 C here
+    assert expected == pytest.approx(c * (82.5 ** 2 - sum((x - tm) ** 2 for x in xs) / n) / S0, rel=1e-9)
+    r = run_cli(p)
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout)["nl_c"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_missing_file_is_an_error(tmp_path):
+    r = run_cli(tmp_path / "nothing.txt")
+    assert r.returncode != 0
+    assert "not found" in r.stderr
+    assert "nl_c" not in r.stdout
+
+
+def test_nan_is_an_error(tmp_path):
+    p = write_sweep(tmp_path / "s.txt", lambda t: S0 * (t + 273.15))
+    text = open(p).read().splitlines()
+    fields = text[7].split()
+    fields[2] = "nan"
+    text[7] = " ".join(fields)
+    open(p, "w").write("\n".join(text) + "\n")
+    r = run_cli(p)
+    assert r.returncode != 0
+    assert "finite" in r.stderr
+    assert "nl_c" not in r.stdout
+
+
+def test_unparsed_line_is_an_error(tmp_path):
+    p = write_sweep(tmp_path / "s.txt", lambda t: S0 * (t + 273.15), extra="25 3 0.7\n")
+    r = run_cli(p)
+    assert r.returncode != 0
+    assert "nl_c" not in r.stdout
+
+
+def test_too_few_points_is_an_error(tmp_path):
+    p = write_sweep(tmp_path / "s.txt", lambda t: S0 * (t + 273.15), temps=[-40, 125])
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "nonlin.py"), str(p),
+                        "--max-step", "200"], capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "at least 3" in r.stderr
+    assert "nl_c" not in r.stdout
+
+
+def test_missing_substate_is_an_error(tmp_path):
+    p = write_sweep(tmp_path / "s.txt", lambda t: S0 * (t + 273.15), substates=[s for s in range(32) if s != 17])
+    r = run_cli(p)
+    assert r.returncode != 0
+    assert "[17] missing" in r.stderr
+    assert "nl_c" not in r.stdout
+
+
+def test_short_span_is_an_error(tmp_path):
+    p = write_sweep(tmp_path / "s.txt", lambda t: S0 * (t + 273.15), temps=list(range(-40, 100, 5)))
+    r = run_cli(p)
+    assert r.returncode != 0
+    assert "spans" in r.stderr
+
+
+def test_module_api_matches(tmp_path):
+    p = write_sweep(tmp_path / "s.txt", lambda t: S0 * (t + 273.15) + 1e-9 * t * t)
+    pts = nonlin.averaged(nonlin.read_sweep(str(p)))
+    nl, slope = nonlin.nonlinearity(pts)
+    assert math.isfinite(nl) and nl > 0
+    assert slope > 0
