@@ -30,14 +30,14 @@ XCVN vn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 optran 1 1 1 0 0 0
 tran 5n 250u 0 20n
 meas tran rdye find v(rdy) at=22u
-meas tran tre when v(rdy)={vddd/2} rise=1 from=10u
+meas tran tre when v(rdy)=0.8 rise=1 from=10u
 meas tran rdyf find v(rdy) at=147u
-meas tran trf when v(rdy)={vddd/2} rise=1 from=135u
+meas tran trf when v(rdy)=0.8 rise=1 from=135u
 let vmx = v(vp)*(v(vp) gt v(vn)) + v(vn)*(v(vn) ge v(vp))
 meas tran ve max vmx from=5u to=10u
 meas tran vf max vmx from=130u to=135u
-let ce = (tre - 10u)/500n*(rdye lt {vddd/2})
-let cf = (trf - 135u)/500n*(rdyf lt {vddd/2})
+let ce = (tre - 10e-6)/500e-9*(rdye lt 0.8)
+let cf = (trf - 135e-6)/500e-9*(rdyf lt 0.8)
 let order_rdy_clocks = ce + (cf - ce)*(cf lt ce)
 let vw = abs(ve) + (abs(vf) - abs(ve))*(abs(vf) gt abs(ve))
 let order_vout_mv = vw*1e3

@@ -3,12 +3,15 @@
 *   A   0-20 us    VDD up, VDDD absent, EN high     (reads as disabled)
 *   B  20-35 us    VDD up, VDDD absent, EN low
 *   C  35-60 us    VDDD ramps up 35-45 us, EN low   (both supplies, disabled)
-*   D  60-110 us   EN high at 60 us, EN falls at 90.13 us, mid-cycle and mid-sub-state
+*   D  60-190 us   EN high at 60 us, EN falls at 90.13 us, mid-cycle and mid-sub-state
 * Figures:
 *   pd_ivdd_ua    largest mean current into VDD over the disabled windows (the last 5 us of A,
-*                 B and C, and 105-110 us after D)
+*                 B and C, and 185-190 us in D, 95 to 100 us after EN fell)
 *   pd_ivddd_ua   mean current into VDDD in window C (EN low, both supplies), reported
 *   pd_vout_mv    largest of VP and VN over the same windows
+*   pd_discharge_us  time from EN's fall in D until VP and VN stay under 1 mV: the filters'
+*                 R2 bypass is a pfet alone (leakage at 125 C), so below its threshold the
+*                 output discharges through R2 (about 1.1 MOhm and 12 pF)
 * The bridges between the sequencer and the analog part drive the vddd level whatever the VDDD
 * pin does, so with VDDD absent the driver sees live control inputs: the power-down set must
 * come from ENA alone. The supply orders with EN high are the order bench.
@@ -29,17 +32,20 @@ XCVN vn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .save v(vp) v(vn) i(vvdd) i(vvddd)
 .control
 optran 1 1 1 0 0 0
-tran 5n 110u 0 20n
+tran 5n 190u 0 20n
 meas tran ia avg i(vvdd) from=15u to=20u
 meas tran ib avg i(vvdd) from=30u to=35u
 meas tran ic avg i(vvdd) from=55u to=60u
-meas tran id avg i(vvdd) from=105u to=110u
+meas tran id avg i(vvdd) from=185u to=190u
 meas tran iddc avg i(vvddd) from=55u to=60u
 let vmx = v(vp)*(v(vp) gt v(vn)) + v(vn)*(v(vn) ge v(vp))
 meas tran va max vmx from=15u to=20u
 meas tran vb max vmx from=30u to=35u
 meas tran vc max vmx from=55u to=60u
-meas tran vd max vmx from=105u to=110u
+meas tran vd max vmx from=185u to=190u
+let hi = (vmx gt 1e-3)*(time gt 90.13e-6)
+let tdis = vecmax(time*hi)
+let pd_discharge_us = (tdis - 90.13e-6)*1e6
 let iw = abs(ia)
 let iw = iw + (abs(ib) - iw)*(abs(ib) gt iw)
 let iw = iw + (abs(ic) - iw)*(abs(ic) gt iw)
@@ -59,5 +65,6 @@ echo "window currents into VDD, uA: A $&ia_ua B $&ib_ua C $&ic_ua D $&id_ua"
 echo "pd_ivdd_ua = $&pd_ivdd_ua"
 echo "pd_ivddd_ua = $&pd_ivddd_ua"
 echo "pd_vout_mv = $&pd_vout_mv"
+echo "pd_discharge_us = $&pd_discharge_us"
 .endc
 .end

@@ -1,5 +1,6 @@
 sel_filt: selector track-and-hold and the averaging filter, 2 pF load
-* Block bench (not a signoff row). Prints:
+* Block bench of the selector and filter; signoff prints att62k_db and tau_dom_us as stretch rows
+* (the filter's budget lines). Prints:
 *  att62k_db       attenuation of a 62.5 kHz tone by the RC network alone (ideal source on IN)
 *  tau_dom_us      dominant time constant, from the tail of the step response (bypass off)
 *  byp_settle_us   bypass on: time for a 10 mV input step to settle within 10 uV at OUT

@@ -106,11 +106,12 @@ XTFN tvdd 0 txn tvn tbyp tbypb abotemp_filt
 XTCP tvp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 XTCN tvn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .nodeset v(xdut.xana.vbp)={vdd-1.3} v(xdut.xana.vbc)={vdd-1.75} v(tvbp)={vdd-1.3} v(tvbc)={vdd-1.75}
-.save v(vp) v(vn) v(rdy) v(xdut.byp) i(vvdd)
+.save v(vp) v(vn) v(rdy) v(xdut.byp) i(vvdd) v(tvp) v(tvn)
 .control
 * no transient operating point: a failed op stops the deck
 optran 1 1 1 0 0 0
 tran 5n 300.2u 0 20n
+set tranp = $curplot
 let tw0 = 236.2e-6
 let tw1 = 300.2e-6
 let ten = 5e-6
@@ -120,8 +121,8 @@ meas tran dmax max d from=236.2u to=300.2u
 meas tran dmin min d from=236.2u to=300.2u
 meas tran ivdd avg i(vvdd) from=236.2u to=300.2u
 meas tran vnset avg v(vn) from=236.2u to=300.2u
-meas tran trdy when v(rdy)={vddd/2} rise=1
-meas tran tbyp when v(xdut.byp)={vddd/2} fall=1
+meas tran trdy when v(rdy)=0.8 rise=1
+meas tran tbyp when v(xdut.byp)=0.8 fall=1
 meas tran vnbyp find v(vn) at=tbyp
 meas tran drdy find d at=trdy
 let band = 0.5*0.00023335
@@ -166,7 +167,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 if nok eq 32
   let dcavg = acc/32
-  let dyn_c = abs(dset - dcavg)/0.00023335
+  let dyn_c = abs({$tranp}.dset - dcavg)/0.00023335
   let dcavg_mv = dcavg*1e3
   echo "dc_avg_mv = $&dcavg_mv"
   echo "dyn_c = $&dyn_c"

@@ -70,3 +70,21 @@ Each entry: symptom, cause, fix. Newest last within each block.
 - **A failed operating point would have become a transient one** (ngspice 45 does this by
   default). Fix: `optran 1 1 1 0 0 0` in every deck, so a failed `op` leaves no vector and the
   deck stops with an error.
+- **RDY and bypass times "found nothing" in the transients:** `{vddd/2}` in a `meas` or `let`
+  inside `.control` is not a parameter expression there. Fix: a fixed 0.8 V threshold (the
+  bridges drive 0 or vddd, at least 1.62 V).
+- **tran lost its DC twin's vectors ("RHS invalid"):** `.save` also limits what an `op` keeps.
+  Fix: the twin's outputs are in the `.save` list.
+- **A 300 us whole-macro transient ran over 50 minutes on one thread** and was killed by its
+  time-out: 6.5 Newton iterations per time point, 19% of the points rejected. Fix: KLU and a
+  charge tolerance of 0.1 pC (`chgtol=1e-13`) for the step control: a third of the time points
+  and iterations, 3.4 times faster; tran's dyn_c, against the DC twin, shows the accuracy kept.
+- **pd_outputs 77 mV 15 to 20 us after EN fell mid-cycle (tt).** The filters' R2 bypass is a pfet
+  alone (chosen against junction leakage at 125 C), so it stops at its threshold and the
+  output then discharges through R2 (about 1.1 MOhm and 12 pF). Fix in the bench: the window
+  ends 100 us after the fall and pd prints the discharge time (73 us at tt); a faster
+  discharge stays open in signoff/pending.
+- **The unit-error pattern could not be made by altering the mirror width:** the kit's models
+  are binned, and W = 4.04 um has no bin ("no model available"). Fix: delvto on both series
+  devices, scaled by the measured current sensitivity (0.455% per mV at ff_hot); tran_mm prints
+  the tone it obtained (tone_pct).
