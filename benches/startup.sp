@@ -6,7 +6,9 @@
 * Prints: settle_en_us, settle_vdd_us, settle_us, iu_ua, ibias_ua, istart_na, and ipd_na
 * (bias current with ENA low, case a before the edge).
 * A figure is printed only if its measures succeeded and the final unit current is plausible
-* (0.15..1.5 uA); otherwise the deck says why and exits with code 1.
+* (0.15..1.5 uA); otherwise the deck says why and exits with code 1. One exception: if the
+* current measures succeeded and the reference never started (under 0.15 uA at the end of the
+* 40 us run), it prints settle_us = 40, the run's length, as a lower bound (a failing figure).
 
 .param tr_vdd=10u
 * gear: trapezoidal integration left a 2-4% false step in the unit current at breakpoints (ff_hot)
@@ -108,6 +110,11 @@ if fb > 1.5
   let ok = 0
 end
 if ok = 0
+  if (fa ge 0) & (fb ge 0) & (fa lt 1.5) & (fb lt 1.5)
+    echo "startup: the reference did not start within the 40 us run; settle_us is the run's length, a lower bound"
+    echo "settle_us = 40"
+    quit 0
+  end
   quit 1
 end
 * start-up branch current at the end (case a)

@@ -29,6 +29,11 @@ the open items stand in `signoff/pending`.
 
 RESULTS_TABLE
 
+`signoff/pending` holds one line per open item: keys `abotemp:spec:ROW` are rows of
+`signoff/abotemp.toml` that a corner misses today (with the figure), and keys without a colon are
+parts of the specification not built yet (the drawn core, the real-number model, the sequencer's
+flow, the datasheet) or known design gaps.
+
 ## Using it
 
 Two commands do all set-up on a machine with the tools below:

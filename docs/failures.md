@@ -78,13 +78,24 @@ Each entry: symptom, cause, fix. Newest last within each block.
 - **A 300 us whole-macro transient ran over 50 minutes on one thread** and was killed by its
   time-out: 6.5 Newton iterations per time point, 19% of the points rejected. Fix: KLU and a
   charge tolerance of 0.1 pC (`chgtol=1e-13`) for the step control: a third of the time points
-  and iterations, 3.4 times faster; tran's dyn_c, against the DC twin, shows the accuracy kept.
+  and iterations, 3.4 times faster. Checked: the same tt transient with the default chgtol gives a settled VP-VN
+  of 71.460 mV against 71.459 mV, wake_us 44.515 against 44.517 and dyn_c 0.712 against 0.710 C
+  (runs `signoff sim` of tran and of a copy with the default, 2026-12-22).
 - **pd_outputs 77 mV 15 to 20 us after EN fell mid-cycle (tt).** The filters' R2 bypass is a pfet
   alone (chosen against junction leakage at 125 C), so it stops at its threshold and the
   output then discharges through R2 (about 1.1 MOhm and 12 pF). Fix in the bench: the window
   ends 100 us after the fall and pd prints the discharge time (73 us at tt); a faster
   discharge stays open in signoff/pending.
+- **dyn_c 0.71 C at tt and ss_cold, 2.18 C at ff_hot** (project row 0.1 C): the settled transient
+  mean lies 0.17 to 0.51 mV above the DC average of the twin. Cause not found yet; the step
+  control is ruled out (above). Open in signoff/pending.
 - **The unit-error pattern could not be made by altering the mirror width:** the kit's models
   are binned, and W = 4.04 um has no bin ("no model available"). Fix: delvto on both series
   devices, scaled by the measured current sensitivity (0.455% per mV at ff_hot); tran_mm prints
   the tone it obtained (tone_pct).
+- **The first CI run ended SIGNOFF FAIL on two counts.** (1) Row drv_margin: the drv deck sets
+  VDD and VDDD itself and never uses {vdd}, which signoff takes as an error unless the row says
+  so; fix: the row's reason. (2) Fault no_startup: with the start-up branch removed the startup
+  deck exited with code 1, and a crash is no catch; fix: when the current measures succeed and
+  the reference never starts, the deck prints settle_us = 40 (the run's length, a lower bound),
+  which fails the row.
