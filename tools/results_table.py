@@ -46,10 +46,13 @@ def main():
         got = vals.get(name, {})
         cells = []
         for c in CORNERS:
-            v = [got[w] for w in got if w == c or w.startswith(c + " ") or w.startswith(c + "/")]
-            cells.append(", ".join(v) if v else "not run")
+            v = [f"{float(got[w]):.4g}" for w in got if w == c or w.startswith((c + " ", c + "/", c + ","))]
+            if ("corners" in r and c not in r["corners"]) or (r.get("samples") and c != "tt"):
+                cells.append("-")
+            else:
+                cells.append(", ".join(v) if v else "no value")
         print(f"| {name} | {r['figure']} | {' '.join(lim) or '-'} | " + " | ".join(cells) + f" | {r.get('unit', '')} |")
-    print(f"\nFigures from `{run}`; 'not run' marks a corner that the row does not ask for or a run that gave no value.")
+    print(f"\nFigures from `{run}`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none.")
 
 
 if __name__ == "__main__":

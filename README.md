@@ -27,7 +27,35 @@ the open items stand in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+All figures are on schematics with estimated wire loads (nothing is drawn yet), per corner: tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, res and cap high), ff_hot (125 C, 1.98 V, res and cap low); the first six rows are the specification's binding rows. The table is made by `tools/results_table.py` from that run's spec/values.csv. Missed rows (dyn_error, pd_current at ff_hot, pd_outputs at ss_cold) stand in `signoff/pending` with their cause as far as known. The three planted faults (seq_swap_stuck, ls_stuck, no_startup) were each caught in the same run.
+
+| row | figure | limit | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| nonlinearity | dc_temp.nl_c | <= 0.5 | 0.1859 | 0.1799 | 0.199 | C |
+| mismatch_spread | dc_room.t_c | <= 0.1 (sigma of 100) | 0.01141 | - | - | C |
+| wake_up | tran.wake_us | <= 100 | 44.52 | 55.86 | 54.84 | us |
+| ripple | tran.ripple_c | <= 0.25 | 0.0008142 | 0.002228 | 0.0003857 | C |
+| supply_change | dc_supply.dsupply_c | <= 0.3 | 0.0008549 | 0.0007555 | 0.001121 | C |
+| supply_current | tran.iq_ua | <= 80 | 11.83 | - | - | uA |
+| vp_high | dc_temp.vdiff_min_mv | >= 40 | 55.06 | 55.08 | 55.04 | mV |
+| core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1282 | 0.1293 | 0.1272 | C |
+| dyn_error | tran.dyn_c | <= 0.1 | 0.7101 | 0.7118 | 2.176 | C |
+| ripple_mismatch | tran_mm.ripple_c | <= 0.25 | - | - | 0.08614 | C |
+| rdy_error | tran.rdy_err_c | <= 0.5 | 0.02777 | 0.1907 | 0.01136 | C |
+| seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  |
+| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks |
+| pd_current | pd.pd_ivdd_ua | <= 1 | 0.001641 | 0.2959 | 7.288 | uA |
+| pd_outputs | pd.pd_vout_mv | <= 1 | 0.1987 | 1.377 | 0.003952 | mV |
+| supply_order | order.order_rdy_clocks | >= 194 | 202.4 | 202.4 | 202.4 | clocks |
+| startup | startup.settle_us | <= 12 | 6.747 | 9.687 | 5.441 | us |
+| headroom | headroom.overdrive_mv | >= 150 | - | 184.4 | - | mV |
+| drv_margin | drv.margin_ns | >= 5 | 16.15 | 16.51 | 15.42 | ns |
+| filter_attenuation | sel_filt.att62k_db | >= 24 (stretch) | 25.91 | 28.75 | 23.08 | dB |
+| filter_tau | sel_filt.tau_dom_us | <= 25 (stretch) | 21.83 | 26.15 | 18.13 | us |
+| noise | noise.noise_c | (stretch) | 0.132 | 0.1162 | 0.1525 | C |
+| substate_spread | dc_room.t1_c | (sigma of 100) (stretch) | 0.4912 | - | - | C |
+
+Figures from `.ci/run on a clean clone of commit fc6eb65, empty HOME, 2026-12-22: signoff run signoff/abotemp.toml, verdict SIGNOFF OPEN, 39 minutes on 8 cores`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none.
 
 `signoff/pending` holds one line per open item: keys `abotemp:spec:ROW` are rows of
 `signoff/abotemp.toml` that a corner misses today (with the figure), and keys without a colon are
