@@ -112,8 +112,6 @@ XTCN tvn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 optran 1 1 1 0 0 0
 tran 5n 300.2u 0 20n
 set tranp = $curplot
-let tw0 = 236.2e-6
-let tw1 = 300.2e-6
 let ten = 5e-6
 let d = v(vp) - v(vn)
 meas tran dset avg d from=236.2u to=300.2u

@@ -177,18 +177,10 @@ C.append("  * ---- margin: selector lines off (SPx below 10%, SPxB above 90% of 
 for t, (fall, rise, gates) in edges.items():
     C.append(f"  let topen = 0")
     C.append(f"  let tmove = 1")
-    for n in fall:
+    # the selector lines reaching their off level: SPx falling past 10%, SPxB rising past 90%
+    for n, lv, edge in [(n, "h10", "fall") for n in fall] + [(n, "h90", "rise") for n in rise]:
         C.append(f"  let s = -1")
-        C.append(f"  meas tran s when v({n})=$h10 fall=1 td={t}n")
-        C.append("  if s < 0")
-        C.append("    set mgok = 0")
-        C.append("  end")
-        C.append("  if s > topen")
-        C.append("    let topen = s")
-        C.append("  end")
-    for n in rise:
-        C.append(f"  let s = -1")
-        C.append(f"  meas tran s when v({n})=$h90 rise=1 td={t}n")
+        C.append(f"  meas tran s when v({n})=${lv} {edge}=1 td={t}n")
         C.append("  if s < 0")
         C.append("    set mgok = 0")
         C.append("  end")
