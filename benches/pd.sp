@@ -9,15 +9,14 @@
 *                 B and C, and 185-190 us in D, 95 to 100 us after EN fell)
 *   pd_ivddd_ua   mean current into VDDD in window C (EN low, both supplies), reported
 *   pd_vout_mv    largest of VP and VN over the same windows
-*   pd_discharge_us  time from EN's fall in D until VP and VN stay under 1 mV: the filters'
-*                 R2 bypass is a pfet alone (leakage at 125 C), so below its threshold the
-*                 output discharges through R2 (about 1.1 MOhm and 12 pF)
+*   pd_discharge_us  time from EN's fall in D until VP and VN stay under 1 mV (the filters'
+*                 IN-to-OUT nfet; through R2 alone it took 73 us at tt and 99.9 us at ss_cold)
 * The bridges between the sequencer and the analog part drive the vddd level whatever the VDDD
 * pin does, so with VDDD absent the driver sees live control inputs: the power-down set must
 * come from ENA alone. The supply orders with EN high are the order bench.
-* KLU, and a charge tolerance of 0.1 pC for the time-step control: about 3x fewer time points
-* than ngspice's default 0.01 pC; tran's dyn_c (against a DC twin) shows what it costs
-.option klu chgtol=1e-13
+* KLU, Gear integration and a charge tolerance of 0.1 pC for the time-step control: the figures
+* here are currents, thresholds and counts, far above what the step control leaves
+.option klu chgtol=1e-13 method=gear
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"

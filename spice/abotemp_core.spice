@@ -2,7 +2,7 @@
 * Ports: VDD VSS VBP VBC GL0..GL15 GH0..GH15 GLA GLB GHA GHB EA EB (all gates active low).
 * GLA: L bus -> EA, GLB: L bus -> EB, GHA: H bus -> EA, GHB: H bus -> EB. DRV keeps the
 * crossbar make-before-break. Branch A = Q1+Q2 (EA), branch B = Q3+Q4 (EB).
-* Schematic: the estimated wire loads below stand in for the drawn core and go when it is drawn.
+* The core is drawn (layout/abotemp_core.tcl), and its wire loads come from the extraction.
 .subckt abotemp_core VDD VSS VBP VBC GL0 GL1 GL2 GL3 GL4 GL5 GL6 GL7 GL8 GL9 GL10 GL11 GL12 GL13 GL14 GL15 GH0 GH1 GH2 GH3 GH4 GH5 GH6 GH7 GH8 GH9 GH10 GH11 GH12 GH13 GH14 GH15 GLA GLB GHA GHB EA EB
 * 16 separate units (no m=: each carries its own mismatch draw, which rotation cancels)
 XU0 VDD VBP VBC GL0 GH0 L H abotemp_unit
@@ -38,12 +38,4 @@ XQ1 VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2 VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ3 VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ4 VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
-* estimated wire load: buses run along the 16-unit array (about 300 um of metal each)
-CWL L VSS 80f
-* estimated wire load: H bus, as the L bus
-CWH H VSS 80f
-* estimated wire load: emitter nets from the quad to the crossbar and the selector
-CWEA EA VSS 100f
-* estimated wire load: EB, as EA
-CWEB EB VSS 100f
 .ends abotemp_core

@@ -1,6 +1,6 @@
 * abotemp_filt: one two-pole RC averaging path (used twice: VP and VN).
 * Ports: VDD VSS IN OUT BYP BYPB. IN - R1 - n1 - R2 - OUT, C1 at n1, C2 at OUT (to VSS).
-* Bypass switches across R1 (TG) and R2 (pfet), on when BYP high (BYPB its complement).
+* Bypass switches across R1 (TG), R2 (pfet) and both (nfet), on when BYP high (BYPB its complement).
 * Driven by the selector's 2 pF hold capacitor on IN; loaded by the ADC's 2 pF
 * cap_mim_m3_1 on OUT (outside, in the benches).
 *
@@ -40,23 +40,22 @@ XC2 OUT VSS sky130_fd_pr__cap_mim_m3_1 W=70.6 L=70.6
 CWN1 n1 VSS 50f
 * estimated wire load: OUT (to the macro pin)
 CWOUT OUT VSS 50f
-* Bypass TGs (wake-up only): lvt for R6. At ss -40 C the signal is 0.78..0.84 V and the
-* nfet (body VSS, gate 1.62 V) is at or below threshold, so the pfet carries it: its
-* n-well is tied to one of its own terminals (IN for the R1 switch, n1 for the R2 switch),
-* VSB = 0, about 0.25 V of overdrive; both terminals sit within the ripple (mV), so no
-* junction forward-biases, and without the well at VDD no reverse-biased p+ junction leaks
-* into the filter nodes at 125 C (with the well at VDD: 24 uV at OUT at ff_hot, over the
-* 10 uV budget). Same devices on both paths: the leakage error is alike on VP and VN.
-* The nfet's drain/source junctions (body VSS) are then the only leakage into the filter,
-* about 20..60 pA per junction at 125 C ff (perimeter-dominated). So: one nfet only, across
-* R1, minimum width (W=0.42), and none across R2: its junction on OUT would see R1+R2.
-* Leakage error at OUT is then one junction times R1 (with nfets on both resistors, W=1:
-* 32 uV at ff_hot; W=0.42: 18 uV; against 10 uV). The R2 bypass is a pfet alone (0.29 V of
-* overdrive at ss -40 C, 0.57 V at ff_hot); in power-down OUT follows n1 to VSS through the
-* pfet down to its threshold, then through R2 (about 13 us with C2 and the load).
-* pfet W=1, minimum L: on-resistance tens of kOhm at worst, a bypassed time constant of
-* about 1..6 us with 32 pF, against the 12 us pre-charge.
-XNB1 IN BYP n1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Bypass switches (pre-charge and power-down, BYP high): lvt for R6. At ss -40 C the signal is
+* 0.78..0.84 V and an nfet with its body at VSS (gate 1.62 V) is at or below threshold, so every
+* switch has its body on one of its own terminals, VSB = 0 in DC: the pfets' n-wells on IN (R1)
+* and n1 (R2), both nfets in one isolated p-well (deep n-well at VDD) on IN. In operation every
+* junction of these devices on n1 and OUT then lies within the ripple of its body and leaks
+* nothing into R1 or R2; the p-well's own junction leaks into IN, which the selector drives. A
+* junction to VSS on n1 or OUT would add its leakage times R1 (n1) or R1 + R2 (OUT): at ff_hot
+* about 8 pA for a minimum nfet, 3 uV on n1 and 11 uV on OUT, against 10 uV. Same devices on both
+* paths. The R2 pfet's n-well stays on n1: on IN it gave VP-VN a slow 1.7 uV tail at ss_cold.
+* across R1: nfet W 0.42 and pfet W 1; on-resistance tens of kOhm at worst, a bypassed time
+* constant of about 1..6 us with 32 pF, against the 12 us pre-charge
+XNB1 IN BYP n1 IN sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPB1 IN BYPB n1 IN sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* across R2: pfet W 1 (0.29 V of overdrive at ss -40 C); in power-down it stops near its threshold
 XPB2 n1 BYPB OUT n1 sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IN to OUT: nfet for power-down, since through R2 alone OUT took 73 us (tt) to 99.9 us (ss -40 C)
+* to fall from the pfet's threshold to 1 mV; minimum size, its gate sees VDD with IN grounded
+XNB2 IN BYP OUT IN sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends abotemp_filt

@@ -129,3 +129,55 @@ def test_module_api_matches(tmp_path):
     nl, slope = nonlin.nonlinearity(pts)
     assert math.isfinite(nl) and nl > 0
     assert slope > 0
+
+
+def run_typical(path, intercept, slope):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "tools", "nonlin.py"), str(path),
+                           "--typical", repr(intercept), repr(slope)], capture_output=True, text=True)
+
+
+def test_n_eff_and_intercept(tmp_path):
+    # a line 2% steeper than S0: n_eff 1.02; the fitted line at 0 C is 1.02 S0 x 273.15
+    p = write_sweep(tmp_path / "s.txt", lambda t: 1.02 * S0 * (t + 273.15))
+    f = figures(run_cli(p).stdout)
+    assert f["n_eff"] == pytest.approx(1.02, abs=1e-5)
+    assert f["intercept_mv"] == pytest.approx(1.02 * S0 * 273.15 * 1e3, abs=1e-4)
+
+
+def test_reading_on_its_own_line_is_exact(tmp_path):
+    p = write_sweep(tmp_path / "s.txt", lambda t: 1.02 * S0 * (t + 273.15))
+    r = run_typical(p, 1.02 * S0 * 273.15, 1.02 * S0)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert abs(f["read_err_c"]) < 1e-4
+
+
+def test_reading_error_sign_and_size(tmp_path):
+    # the corner reads 0.5 mV high at every temperature against a line of slope 2 S0:
+    # T_read - T = +0.5 mV / (2 S0), about +1.07 C; the same offset low reads -1.07 C
+    slope = 2 * S0
+    for offset, sign in ((0.5e-3, 1), (-0.5e-3, -1)):
+        p = write_sweep(tmp_path / f"s{sign}.txt", lambda t: slope * (t + 273.15) + offset)
+        f = figures(run_typical(p, slope * 273.15, slope).stdout)
+        expected = sign * 0.5e-3 / slope
+        assert f["read_err_min_c"] == pytest.approx(expected, abs=1e-4)
+        assert f["read_err_max_c"] == pytest.approx(expected, abs=1e-4)
+        assert f["read_err_c"] == pytest.approx(abs(expected), abs=1e-4)
+
+
+def test_reading_error_picks_the_worst_end(tmp_path):
+    # a slope error makes the error grow away from 0 C: -40 C reads low by 40 x 1%, 125 C
+    # high by 125 x 1%; both orders of the two ends must give the larger magnitude, 1.25 C
+    for sign in (1, -1):
+        p = write_sweep(tmp_path / f"w{sign}.txt", lambda t: S0 * (1 + sign * 0.01) * t + 0.07)
+        f = figures(run_typical(p, 0.07, S0).stdout)
+        assert f["read_err_c"] == pytest.approx(1.25, abs=1e-3)
+        assert f["read_err_max_c"] == pytest.approx(1.25 if sign > 0 else 0.4, abs=1e-3)
+        assert f["read_err_min_c"] == pytest.approx(-0.4 if sign > 0 else -1.25, abs=1e-3)
+
+
+def test_typical_line_needs_a_positive_slope(tmp_path):
+    p = write_sweep(tmp_path / "s.txt", lambda t: S0 * (t + 273.15))
+    r = run_typical(p, 0.07, -S0)
+    assert r.returncode != 0
+    assert "read_err_c" not in r.stdout

@@ -26,7 +26,11 @@ SENS = 4.55
 
 def main():
     src = open(os.path.join(ROOT, "benches", "tran.sp")).read()
-    circ = src[src.index("* KLU"):src.index("* ---- DC twin")]
+    circ = src[src.index("* KLU"):src.index(".nodeset")]
+    # ripple only: the time-step settings of the other whole-macro benches, not tran's tighter ones
+    circ = circ[circ.index(".option"):]
+    circ = "* KLU, Gear integration and a charge tolerance of 0.1 pC: the ripple is far above what the step\n" \
+           "* control leaves\n.option klu chgtol=1e-13 method=gear\n" + circ[circ.index("\n") + 1:]
     amp = K99 * SIGMA
     alters = []
     saves = []
@@ -39,7 +43,7 @@ def main():
     tone = ["let sc = 0", "let ss = 0", "let sm = 0"]
     for k in range(16):
         c, sn = math.cos(2 * math.pi * k / 16), math.sin(2 * math.pi * k / 16)
-        tone += [f"meas tran iu{k} avg {saves[k]} from=236.2u to=300.2u",
+        tone += [f"meas tran iu{k} avg {saves[k]} from=176.2u to=240.2u",
                  f"let sc = sc + iu{k}*{c:.9f}", f"let ss = ss + iu{k}*{sn:.9f}", f"let sm = sm + iu{k}"]
     tone += ["let tone_pct = 2*sqrt(sc*sc + ss*ss)/sm*100", 'echo "tone_pct = $&tone_pct"']
     head = f"""* tran_mm: the whole macro as in the tran bench, with a pattern of unit-current errors whose
@@ -51,20 +55,21 @@ def main():
 * rotation steps one unit every 1 us, so this is the 62.5 kHz tone. A = {K99:.2f} sigma, the 99.7%
 * point of the tone's amplitude over 16 random units, with sigma the unit-matching budget of
 * {SIGMA*100:.1f}% (A = {amp*100:.3f}%), made by delvto on both series mirror devices of each
-* unit. Prints ripple_c (as tran), settled_mv, wake_us and tone_pct (the amplitude obtained).
+* unit. Prints ripple_c (as tran, over the last four cycles of a 240 us run: the filter has settled
+* for over 120 us by then), settled_mv, wake_us and tone_pct (the amplitude obtained).
 """
     ctrl = "\n".join([
-        ".nodeset v(xdut.xana.vbp)={vdd-1.3} v(xdut.xana.vbc)={vdd-1.75}",
+        ".nodeset v(xdut.xana.vbp)={vdd-1.37} v(xdut.xana.vbc)={vdd-1.27} v(xdut.xana.xbias.xcore.vbn)=0.63 v(xdut.xana.xbias.vbd)={vdd-0.86}",
         ".save v(vp) v(vn) " + " ".join(saves),
         ".control",
         "optran 1 1 1 0 0 0",
         "* the unit-error pattern",
         *alters,
-        "tran 5n 300.2u 0 20n",
+        "tran 5n 240.2u 0 20n",
         "let d = v(vp) - v(vn)",
-        "meas tran dset avg d from=236.2u to=300.2u",
-        "meas tran dmax max d from=236.2u to=300.2u",
-        "meas tran dmin min d from=236.2u to=300.2u",
+        "meas tran dset avg d from=176.2u to=240.2u",
+        "meas tran dmax max d from=176.2u to=240.2u",
+        "meas tran dmin min d from=176.2u to=240.2u",
         f"let band = 0.5*{S0}",
         "let outside = abs(d - dset) gt band",
         "let tout = time*outside",

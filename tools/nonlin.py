@@ -13,9 +13,13 @@ divided by the fitted slope, in degrees:
 
     nl_c = max |avg(T) - (a + b T)| / b
 
-It prints `nl_c`, `slope_uv_per_c` and `vdiff_min_mv` (the least v_high - v_low
+It prints `nl_c`, `slope_uv_per_c`, `n_eff` (the slope over S0 = (k/q) ln 15),
+`intercept_mv` (the fitted line at 0 C) and `vdiff_min_mv` (the least v_high - v_low
 of any sub-state at any temperature: VP must always carry the branch biased by
-fifteen units). Any fault in the data (a missing file, an unparsed line, a NaN, a
+fifteen units). Given the typical transfer line (--typical INTERCEPT_V SLOPE_V_PER_C),
+it also reads each averaged point through that line, as an untrimmed user would,
+and prints the reading error T_read - T: its extremes `read_err_min_c` and
+`read_err_max_c` and the largest magnitude `read_err_c`. Any fault in the data (a missing file, an unparsed line, a NaN, a
 missing or repeated sub-state, too few temperatures, a sweep that does not span the
 range asked for) is an error: a message on stderr, exit status 1, and no figure.
 """
@@ -25,6 +29,7 @@ import os
 import sys
 
 SUBSTATES = 32
+S0 = 233.35e-6  # V/K, (k/q) ln 15 as the specification rounds it
 
 
 class SweepError(Exception):
@@ -95,6 +100,14 @@ def nonlinearity(points, min_points=3):
     return worst / slope, slope
 
 
+def reading_errors(points, intercept, slope):
+    """Returns the reading errors [T_read - T] of averaged points [(temp, v)] read through
+    the line v = intercept + slope * T."""
+    if not slope > 0:
+        raise SweepError(f"typical slope {slope:g} V/C is not positive")
+    return [(v - intercept) / slope - t for t, v in points]
+
+
 def check_span(points, t_lo, t_hi, max_step):
     temps = [t for t, _ in points]
     if temps[0] > t_lo + 1e-9 or temps[-1] < t_hi - 1e-9:
@@ -109,6 +122,8 @@ def main(argv=None):
     ap.add_argument("sweep", help="sweep file; a bare name is looked up in $SIGNOFF_DIR")
     ap.add_argument("--span", nargs=2, type=float, metavar=("T_LO", "T_HI"), default=(-40.0, 125.0),
                     help="temperature range the sweep must cover (default -40 125)")
+    ap.add_argument("--typical", nargs=2, type=float, metavar=("INTERCEPT_V", "SLOPE_V_PER_C"),
+                    help="typical transfer line (V at 0 C, V/C) to read the points through")
     ap.add_argument("--max-step", type=float, default=5.0, help="coarsest step allowed, C (default 5)")
     args = ap.parse_args(argv)
     path = args.sweep
@@ -119,13 +134,21 @@ def main(argv=None):
         points = averaged(table)
         check_span(points, args.span[0], args.span[1], args.max_step)
         nl_c, slope = nonlinearity(points)
+        intercept, _ = fit_line(points)
+        errors = reading_errors(points, *args.typical) if args.typical else None
     except SweepError as err:
         print(f"nonlin: error: {err}", file=sys.stderr)
         return 1
     vdiff_min = min(vh - vl for row in table.values() for vh, vl in row.values())
     print(f"nl_c = {nl_c:.6f}")
     print(f"slope_uv_per_c = {slope * 1e6:.4f}")
+    print(f"n_eff = {slope / S0:.5f}")
+    print(f"intercept_mv = {intercept * 1e3:.4f}")
     print(f"vdiff_min_mv = {vdiff_min * 1e3:.4f}")
+    if errors is not None:
+        print(f"read_err_min_c = {min(errors):.5f}")
+        print(f"read_err_max_c = {max(errors):.5f}")
+        print(f"read_err_c = {max(abs(e) for e in errors):.5f}")
     return 0
 
 

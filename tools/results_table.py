@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Prints the README's results table (markdown) from the values.csv that a signoff run leaves
-(default: build/signoff/abotemp/spec/values.csv), with each row's limit from the configuration.
-Usage: python3 tools/results_table.py [values.csv] [run name]. The README says which run made it.
+"""Prints the README's results table (markdown) from the values.csv files that signoff runs
+leave (build/signoff/abotemp/ and build/signoff/abotemp_core/), with each row's limit from its
+configuration and the netlist its bench simulates. Usage: python3 tools/results_table.py [run name].
+The README says which run made it.
 """
 import csv
 import sys
@@ -10,6 +11,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+# benches that run the schematic cells on purpose (benches/on_schematic.tcl), hold no core, or no netlist
+SOURCE = {"headroom": "schematic", "tran_mm": "schematic", "seq_rtl": "RTL", "drv": "schematic",
+          "sel_filt": "schematic", "startup": "schematic", "bias_loop": "schematic"}
 
 
 def rows_of(config):
@@ -23,16 +27,12 @@ def rows_of(config):
     return rows
 
 
-def main():
-    path = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/abotemp/spec/values.csv"
-    run = sys.argv[2] if len(sys.argv) > 2 else "signoff run signoff/abotemp.toml"
-    rows = rows_of(ROOT / "signoff/abotemp.toml")
+def table(config, values, out):
+    rows = rows_of(ROOT / config)
     vals = {}
-    with open(path) as fh:
+    with open(values) as fh:
         for rec in csv.DictReader(fh):
             vals.setdefault(rec["row"], {})[rec["where"]] = rec["value"]
-    print(f"| row | figure | limit | tt | ss_cold | ff_hot | unit |")
-    print("|---|---|---|---|---|---|---|")
     for name, r in rows.items():
         lim = []
         if "min" in r:
@@ -51,8 +51,22 @@ def main():
                 cells.append("-")
             else:
                 cells.append(", ".join(v) if v else "no value")
-        print(f"| {name} | {r['figure']} | {' '.join(lim) or '-'} | " + " | ".join(cells) + f" | {r.get('unit', '')} |")
-    print(f"\nFigures from `{run}`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none.")
+        bench = r["figure"].split(".")[0]
+        source = SOURCE.get(bench, "extracted core")
+        out.append(f"| {name} | {r['figure']} | {' '.join(lim) or '-'} | " + " | ".join(cells) +
+                   f" | {r.get('unit', '')} | {source} |")
+
+
+def main():
+    run = sys.argv[1] if len(sys.argv) > 1 else "signoff run"
+    out = ["| row | figure | limit | tt | ss_cold | ff_hot | unit | source |",
+           "|---|---|---|---|---|---|---|---|"]
+    table("signoff/abotemp.toml", ROOT / "build/signoff/abotemp/spec/values.csv", out)
+    table("signoff/abotemp_core.toml", ROOT / "build/signoff/abotemp_core/spec/values.csv", out)
+    print("\n".join(out))
+    print(f"\nFigures from `{run}`; '-' marks a corner that the row does not ask for; 'no value' a run "
+          "that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with "
+          "the other blocks as schematics.")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,170 @@
+abotemp design review table
+===========================
+
+Each finding of the design reviews ("abotemp design review of the plan": R1 to R8 on the plan,
+the second review of the plan's cases 1 and 2, L1 to L5 on the first landing, N4 and N5 on the
+new rows) and each finding of our own runs, with the test or run that covers it and its state.
+Unless a row names another run, figures come from ``make test`` on the working tree of
+2026-12-23 (``signoff run signoff/abotemp.toml``, every corner), given as tt / ss_cold / ff_hot,
+with the core extracted (capacitance only) and the other blocks as schematics. "Block runs"
+are ``signoff sim`` of one bench at one corner, or the hold bench run longer outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 16 12
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - state
+   * - R1
+     - PNP high injection and reverse Early voltage bend VP-VN at 2.5 uA per unit
+     - serious
+     - Iu = 0.5 uA
+     - ``core_dc`` (own configuration, extracted core), ``dc_temp`` nl_c at every corner
+     - met: core_dc 0.128 C at tt on the extracted core; dc_temp 0.185 / 0.179 / 0.197 C
+   * - R2
+     - VP-VN depends on the absolute unit current
+     - serious
+     - Iu = 0.5 uA; Iu change over supply and bias mismatch budgeted
+     - ``dc_room`` iu_ua, ``dc_supply`` diu_pct
+     - met: dsupply_c 0.0009 / 0.0007 / 0.0011 C, Iu 0.05% over supply
+   * - R3
+     - the filter input floats while the selector is blanked
+     - serious
+     - track-and-hold, hold capacitors (now 4 pF, see L2), half-size dummies
+     - ``tran`` dyn_c (project row dyn_error, 0.1 C)
+     - met: 0.087 / 0.091 / 0.085 C
+   * - R4
+     - one mismatch draw must serve all 32 sub-states
+     - serious
+     - one instance, the sub-states as one DC sweep of one source
+     - ``dc_room`` t1_c beside t_c
+     - met: sigma 0.011 C averaged, 0.51 C for sub-state 0 alone (100 samples)
+   * - R5
+     - wake-up counts overlapped the bias start and the pre-charge
+     - serious
+     - counts in sequence; the sequencer's reset now also waits for the reference (BOK)
+     - ``tran`` wake_us and rdy_err_c, ``startup``
+     - met: wake_us 49.0 / 57.0 / 45.1 us, rdy_err_c 0.012 / 0.12 / 0.030 C
+   * - R6
+     - switches lack gate drive at ss, -40 C, 1.62 V
+     - serious
+     - lvt switches with the body on a terminal; selector wells now on the hold nodes, VSB still 0
+     - ``headroom`` at ss_cold (schematic cells, see "extracted core" below)
+     - met: least overdrive 184 mV (crossbar), selector 224 mV
+   * - R7
+     - power-down depended on the sequencer and VDDD
+     - serious
+     - ENA forces the power-down set; every level shifter reset by ENA (L3)
+     - ``pd``
+     - met: 0.0008 / 0.0007 / 0.023 uA, outputs under 0.004 mV
+   * - R8
+     - a DC bench cannot see a wrong state
+     - serious
+     - every DC point checked (DRV outputs at rails, unit current 0.5..2x); planted fault ls_stuck
+     - fault ``ls_stuck`` fails supply_change; ``drv`` pd_ok checks every latch with VDDD at 0
+     - met: ls_stuck caught
+   * - S1
+     - (second review, case 1) a supply rising while EN is high left the sequencer unreset
+     - serious
+     - ENS = EN, both supplies and BOK, the sequencer's asynchronous reset
+     - ``order`` (project row supply_order)
+     - met: 207 / 212 / 207 clocks
+   * - S2
+     - (second review, case 2) 1% unit mismatch would break the ripple row when hot
+     - serious
+     - unit mirror L = 20 + 10 um (0.31% sigma)
+     - ``tran_mm`` at ff_hot (schematic cells)
+     - met: 0.086 C with the 3-sigma tone of the 0.4% budget
+   * - L1
+     - tran's DC twin solved by KLU, 0.32 mV high at tt
+     - serious
+     - the twin is a circuit of its own, swept with the default sparse solver and the DC benches'
+       tolerances after the transient (solved inside the transient's circuit it settled in a false
+       state); tran at half the default tolerances with Gear
+     - ``tran`` dc_avg_mv equals dc_room's 70.975 mV at tt; convergence runs below
+     - fixed; see "dyn_c convergence"
+   * - L2
+     - the selector's pfet wells on EA and EB put the output 2.1 to 2.2 C high
+     - serious
+     - wells on the hold nodes; the hold capacitors 2 to 4 pF (the opening switch's charge differs
+       between the two levels, and the filter's slow coupling turns it into an offset near 1/C)
+     - ``tran`` dyn_c and dyn_signed_c; ``hold`` (project row selector_offset)
+     - met: dyn_c 0.087 / 0.091 / 0.085 C; dyn_signed_c at tt -0.035 / -0.087 / -0.163 C at
+       -40 / 27 / 125 C, a spread of 0.13 C (budget 0.3 C)
+   * - L3
+     - 7.29 uA into VDD at ff_hot with VDDD absent and EN low
+     - serious
+     - found with the driver alone and an ammeter on every device: two level shifters floating
+       through mid-rail; ENA now gates each shifter's set side and resets it
+     - ``pd`` (locked row pd_current)
+     - met: 0.023 uA at ff_hot
+   * - L4
+     - a VDD dip to 0.9 V for 10 us left the reference off at ss_cold
+     - serious
+     - a start-up that watches the reference continuously (no current once running or in
+       power-down), BOK into the sequencer's reset
+     - ``startup`` (three events), ``brownout`` (whole macro, tt)
+     - met: settle_us 4.9 / 7.1 / 5.7 us; after the dip RDY falls within 1.6 us and rises again
+       196 clocks after the dip, within 0.006 C of the settled output
+   * - L5
+     - the sensitivity is 2.2% above (k/q) ln 15
+     - note
+     - none: the kit's device; the transfer line and n_eff per corner are printed for the datasheet
+     - ``dc_temp`` slope_uv_per_c, n_eff, read_err_c against the typical line (64.555 mV at 0 C,
+       238.585 uV/C)
+     - reported: n_eff 1.0224 / 1.0215 / 1.0238; reading error 0.19 / 0.28 / 0.34 C at most
+   * - N4
+     - dropping all of EA's and EB's wire estimate when the core is drawn flatters the transients
+     - minor
+     - 5 fF each for the route to the selector stays in abotemp_analog, marked estimated
+     - ``tran`` on the extracted core
+     - done
+   * - N5
+     - dyn_c signs that differ over temperature add to the output's nonlinearity unseen
+     - minor
+     - tran prints dyn_signed_c
+     - ``tran`` at tt, -40 / 27 / 125 C
+     - met: spread 0.13 C, under 0.3 C
+   * - B1
+     - the reference's loop had 26 to 28 deg of phase margin at every corner (found by the new
+       bias_loop bench; the earlier design too)
+     - serious
+     - CC 0.2 to 0.8 pF
+     - ``bias_loop`` (locked row bias_stability)
+     - met: 55.3 / 55.2 / 56.6 deg
+   * - B2
+     - every DC operating point fell back to gmin stepping; CI took 206 core-minutes
+     - minor
+     - sub-states as DC sweeps, nodesets at the reference's operating point (signoff runs ngspice
+       in HSPICE mode, which solves every sweep point from scratch)
+     - CI time in the README
+     - done
+   * - B3
+     - trapezoidal integration rang on the emitter nodes once the core was drawn (0.9 mV between
+       a closed switch's terminals in a waveform)
+     - minor
+     - Gear integration in every whole-macro bench
+     - hold bench block runs
+     - done
+
+dyn_c convergence
+-----------------
+
+The tran bench at tt, 27 C, run outside CI on the schematic cells with its tolerances halved
+once from the settings before (Gear, charge tolerance 0.1 pC, other tolerances at ngspice's
+defaults): dyn_signed_c -0.104 C there, -0.082 C at half of every tolerance, a move of
+0.023 C. CI therefore runs tran at the halved settings (dyn_c -0.087 C at tt on the extracted
+core). A third run at half of those again is recorded in the table below.
+
+The crossings
+-------------
+
+Each block's shortest bench once at the crossings of the specification's ranges (``make
+crossings``; slow and cold is the locked corner ss_cold): fast and hot at low supply
+(ff_hot_lowv: ff, 125 C, 1.62 V, res and cap low), slow transistors with fast passives
+(ss_cold_rclow: ss, -40 C, 1.62 V, res and cap low), fast transistors with slow passives
+(ff_hot_rchigh: ff, 125 C, 1.98 V, res and cap high). The table lists what ran.
