@@ -1,19 +1,20 @@
 * brownout: the whole macro through a VDD dip with EN high (project rows brownout_rdy, brownout_error)
-* EN rises at 5 us; RDY comes at about 100 us; the output settles and is averaged over four
-* cycles (100.2 to 164.2 us); VDD dips to 0.9 V from 165 to 176 us (1 us edges, 10 us at 0.9 V)
-* with VDDD and EN held. The dip stops the reference, its start-up pulls BOK
-* low, and DRV's ENS (EN, both supplies and BOK) resets the sequencer, so RDY must fall and
-* rise again only after a whole wake-up count from the reference's restart.
+* EN rises at 5 us; the output settles by about 55 us (tran's wake_us, 49 us at tt) and is
+* averaged over four cycles (60.2 to 124.2 us); RDY rises at about 105 us; VDD dips to 0.9 V
+* from 125 to 136 us (1 us edges, 9 us at 0.9 V) with VDDD and EN held. The dip stops the
+* reference, its start-up pulls BOK low, and DRV's ENS (EN, both supplies and BOK) resets the
+* sequencer, so RDY must fall and rise again only after a whole wake-up count from the
+* reference's restart.
 *   rdy_fall_us         RDY's fall after the dip starts, from the dip's start
 *   dip_rdy_clocks      clocks from the end of the dip to RDY's second rise (a full count is 194)
 *   dip_err_c           |VP-VN at that rise - settled| / S0, settled over the four cycles before the dip
-* KLU, Gear integration and a charge tolerance of 0.1 pC for the time-step control: the figures
+* KLU, Gear integration and a charge tolerance of 1 pC for the time-step control: the figures
 * here are currents, thresholds and counts, far above what the step control leaves
-.option klu chgtol=1e-13 method=gear
+.option klu chgtol=1e-12 method=gear
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"
-VVDD vdd 0 PWL(0 {vdd} 165u {vdd} 166u 0.9 175u 0.9 176u {vdd})
+VVDD vdd 0 PWL(0 {vdd} 125u {vdd} 126u 0.9 135u 0.9 136u {vdd})
 VVDDD vddd 0 {vddd}
 VCLK clks 0 PULSE(0 {vddd} 0.2u 2n 2n 248n 500n)
 RCLK clks clk 1k
@@ -25,7 +26,7 @@ XCVN vn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .save v(vp) v(vn) v(rdy) v(xdut.xana.bok)
 .control
 optran 1 1 1 0 0 0
-tran 5n 285u 0 20n
+tran 5n 245u 0 20n
 let d = v(vp) - v(vn)
 let t1 = -1
 let tf = -1
@@ -35,21 +36,21 @@ meas tran t1 when v(rdy)=0.8 rise=1
 meas tran tf when v(rdy)=0.8 fall=1
 meas tran tbok when v(xdut.xana.bok)=0.8 fall=1
 meas tran t2 when v(rdy)=0.8 rise=2
-meas tran dset avg d from=100.2u to=164.2u
-if (t1 > 0) & (t1 < 100.2u) & (tf > 165u) & (t2 > tf)
+meas tran dset avg d from=60.2u to=124.2u
+if (t1 > 0) & (t1 < 125u) & (tf > 125u) & (t2 > tf)
   meas tran d2 find d at=t2
-  let rdy_fall_us = (tf - 165u)*1e6
-  let dip_rdy_clocks = (t2 - 176u)/500n
+  let rdy_fall_us = (tf - 125u)*1e6
+  let dip_rdy_clocks = (t2 - 136u)/500n
   let dip_err_c = abs(d2 - dset)/0.00023335
   let rdy1_us = (t1 - 5u)*1e6
-  let bok_fall_us = (tbok - 165u)*1e6
+  let bok_fall_us = (tbok - 125u)*1e6
   echo "rdy1_us = $&rdy1_us"
   echo "bok_fall_us = $&bok_fall_us"
   echo "rdy_fall_us = $&rdy_fall_us"
   echo "dip_rdy_clocks = $&dip_rdy_clocks"
   echo "dip_err_c = $&dip_err_c"
 else
-  echo "brownout: RDY did not rise before 100.2 us, fall after the dip and rise again (rises at $&t1 and $&t2 s, fall at $&tf s): no figure"
+  echo "brownout: RDY did not rise before the dip, fall after the dip and rise again (rises at $&t1 and $&t2 s, fall at $&tf s): no figure"
 end
 .endc
 .end

@@ -11,9 +11,9 @@
 *   order_vout_mv the larger of VP and VN just before the second ramp of each order (disabled)
 * Verilator starts the sequencer's registers at zero; random initial registers are tried in the
 * seq_rtl bench, with the reset that ENS drives here.
-* KLU, Gear integration and a charge tolerance of 0.1 pC for the time-step control: the figures
+* KLU, Gear integration and a charge tolerance of 1 pC for the time-step control: the figures
 * here are currents, thresholds and counts, far above what the step control leaves
-.option klu chgtol=1e-13 method=gear
+.option klu chgtol=1e-12 method=gear
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"

@@ -15,10 +15,10 @@
 *               selector, filters) whose switch gates sit at the rails, swept through its 32
 *               static sub-states after the transient with the default sparse solver.
 * S0 = 233.35 uV/K.
-* KLU and Gear integration (trapezoidal integration rang on the emitter nodes), every tolerance
-* at 0.7 of ngspice's default, charge tolerance 0.07 pC. At tt dyn_signed_c was -0.084 C here,
-* -0.081 and -0.077 C at 0.5 and 0.25 of the defaults, and about -0.10 C nearer the defaults
-.option klu method=gear chgtol=7e-14 reltol=7e-4 vntol=7e-7 abstol=7e-13
+* KLU and Gear integration (trapezoidal integration rang on the emitter nodes), ngspice's default
+* tolerances with vntol halved, charge tolerance 0.1 pC. At tt dyn_signed_c was -0.094 C here and
+* -0.081 C with every tolerance halved (the design review's dyn_c convergence table)
+.option klu method=gear chgtol=1e-13 vntol=5e-7
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"
@@ -72,6 +72,7 @@ echo "vn_err_byp_mv = $&vn_err_byp_mv"
 * to 0.63 mV wrong) and the DC benches' tolerances
 shell 'sed -n "1,/^.include cells.spice/p" run.sp > twin.cir'
 shell 'cat $ROOT/benches/tran_twin.cir >> twin.cir'
+shell 'echo .end >> twin.cir'
 source twin.cir
 option sparse
 option reltol=1e-6 vntol=1e-10 abstol=1e-15

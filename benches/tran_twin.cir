@@ -1,7 +1,8 @@
 * tran_twin: the DC twin of the tran bench's analog chain (bias, core, selector, filters), gates at
-* the rails from B sources. tran.sp appends it to its own corner header and sources it after the
-* transient: in a circuit with the sequencer's event-driven instances ngspice's DC sweep settles
-* the twin into a false state, and the twin alone solves cleanly.
+* the rails from B sources; no .end, so that a deck can include it (dc_room does). tran.sp appends
+* it to its own corner header and sources it after the transient: in a circuit with the
+* sequencer's event-driven instances ngspice's DC sweep settles the twin into a false state, and
+* the twin alone solves cleanly.
 * VTKK selects the sub-state k = 2 r + s (unit r on the low branch, SWAP = s), as in the DC benches
 VTVDD tvdd 0 {vdd}
 VTENA tena 0 {vdd}
@@ -64,4 +65,3 @@ XTCP tvp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 XTCN tvn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .nodeset v(tvbp)={vdd-1.37} v(tvbc)={vdd-1.27} v(xtb.xcore.vbn)=0.63 v(xtb.vbd)={vdd-0.86}
 .save v(tvp) v(tvn) @m.xtb.xcore.xmp2.msky130_fd_pr__pfet_01v8[id]
-.end

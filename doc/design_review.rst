@@ -40,7 +40,7 @@ are ``signoff sim`` of one bench at one corner, or the hold bench run longer out
    * - R4
      - one mismatch draw must serve all 32 sub-states
      - serious
-     - one instance, the sub-states as one DC sweep of one source
+     - one instance, the sub-states as one DC sweep of one source (in dc_room, of tran's DC twin)
      - ``dc_room`` t1_c beside t_c
      - met: sigma 0.011 C averaged, 0.51 C for sub-state 0 alone (100 samples)
    * - R5
@@ -64,8 +64,11 @@ are ``signoff sim`` of one bench at one corner, or the hold bench run longer out
    * - R8
      - a DC bench cannot see a wrong state
      - serious
-     - every DC point checked (DRV outputs at rails, unit current 0.5..2x); planted fault ls_stuck
-     - fault ``ls_stuck`` fails supply_change; ``drv`` pd_ok checks every latch with VDDD at 0
+     - every point of dc_temp, dc_supply and headroom checked (DRV outputs at rails, unit current
+       0.5..2x); dc_room, the 100-sample mismatch run at 27 C, sweeps tran's DC twin (ideal gate
+       sources, no driver) and checks the unit current; planted fault ls_stuck
+     - fault ``ls_stuck`` fails drv_margin (``drv``, every corner; the DC state check caught it in a
+       block run at tt); ``drv`` pd_ok checks every latch with VDDD at 0
      - met: ls_stuck caught
    * - S1
      - (second review, case 1) a supply rising while EN is high left the sequencer unreset
@@ -84,7 +87,7 @@ are ``signoff sim`` of one bench at one corner, or the hold bench run longer out
      - serious
      - the twin is a circuit of its own, swept with the default sparse solver and the DC benches'
        tolerances after the transient (solved inside the transient's circuit it settled in a false
-       state); tran at half the default tolerances with Gear
+       state); tran with Gear at tolerances where halving them moves dyn_c by 0.02 C or less
      - ``tran`` dc_avg_mv equals dc_room's 70.975 mV at tt; convergence runs below
      - fixed; see "dyn_c convergence"
    * - L2
@@ -154,17 +157,111 @@ are ``signoff sim`` of one bench at one corner, or the hold bench run longer out
 dyn_c convergence
 -----------------
 
-The tran bench at tt, 27 C, run outside CI on the schematic cells with its tolerances halved
-once from the settings before (Gear, charge tolerance 0.1 pC, other tolerances at ngspice's
-defaults): dyn_signed_c -0.104 C there, -0.082 C at half of every tolerance, a move of
-0.023 C. CI therefore runs tran at the halved settings (dyn_c -0.087 C at tt on the extracted
-core). A third run at half of those again is recorded in the table below.
+The tran bench at tt, 27 C, run outside CI (ngspice directly on this run's deck, schematic
+cells, 2026-12-23) at several time-step and Newton tolerances, all with KLU and Gear. The first
+column scales reltol, vntol, abstol and the charge tolerance together against ngspice's defaults
+(charge tolerance 0.1 pC in the first two rows). CI runs the second row, the fastest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tolerances
+     - dyn_signed_c (C)
+     - CPU (s, five runs at once)
+   * - defaults, charge 0.1 pC, reltol 0.5 or charge 0.05 pC alone
+     - -0.106
+     - 1330 to 1400
+   * - defaults with vntol or abstol halved
+     - -0.093
+     - 930
+   * - 0.7
+     - -0.084
+     - 1177
+   * - 0.5
+     - -0.081
+     - 1473
+   * - 0.25
+     - -0.077
+     - 1973
+
+From the second row to 0.5 of the defaults (every tolerance halved) dyn_c moves 0.012 C, and
+from 0.5 to 0.25 another 0.004 C, inside the specification's 0.02 C. At ss_cold the figure
+moves more: dyn_c 0.107 C at the 0.7 row (the clean-clone CI run of the previous landing),
+0.069 C at the second row and 0.092 C with every tolerance of the second row
+halved (block runs of tran at ss_cold, 2026-12-23): halving moves it 0.022 C, just over the
+specification's 0.02 C, and the three settings do not move it monotonically, so about 0.02 C
+of the ss_cold figure is the time-step control's. The next tighter setting (0.5) costs 1.57
+times tran's time at tt, which the 200 core-minute budget does not hold, and its own
+convergence at ss_cold is not measured; the item stands open in signoff/pending
+(dyn_c_convergence). With trapezoidal integration and a 0.1 pC charge tolerance, the setting
+of the first landing, the same bench read -0.138 C at an earlier netlist, and the hold bench
+showed +0.31 C against -0.18 C with Gear.
 
 The crossings
 -------------
 
 Each block's shortest bench once at the crossings of the specification's ranges (``make
-crossings``; slow and cold is the locked corner ss_cold): fast and hot at low supply
-(ff_hot_lowv: ff, 125 C, 1.62 V, res and cap low), slow transistors with fast passives
-(ss_cold_rclow: ss, -40 C, 1.62 V, res and cap low), fast transistors with slow passives
-(ff_hot_rchigh: ff, 125 C, 1.98 V, res and cap high). The table lists what ran.
+crossings``, 2026-12-23, extracted core; slow and cold is the locked corner ss_cold): fast and
+hot at low supply (ff_hot_lowv: ff, 125 C, 1.62 V, res and cap low), slow transistors with fast
+passives (ss_cold_rclow: ss, -40 C, 1.62 V, res and cap low), fast transistors with slow
+passives (ff_hot_rchigh: ff, 125 C, 1.98 V, res and cap high). The clock input and the
+sequencer ran inside pd, a whole-macro transient. tran ran once at the two passive crossings
+(ngspice on this run's deck), since the filter's budget lines move there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block, bench
+     - ff_hot_lowv
+     - ss_cold_rclow
+     - ff_hot_rchigh
+     - state
+   * - bias: startup settle_us, bias_loop pm_deg
+     - 6.46 us, 56.5 deg
+     - 7.28 us, 54.8 deg
+     - 6.80 us, 56.1 deg
+     - met (12 us, 45 deg)
+   * - core: core_dc nl_c
+     - 0.127 C
+     - 0.126 C
+     - 0.130 C
+     - met (0.5 C)
+   * - driver: drv margin_ns, every state check
+     - 15.1 ns, pass
+     - 16.1 ns, pass
+     - 15.1 ns, pass
+     - met (5 ns)
+   * - selector: hold hold_c (nominal, a few microseconds)
+     - +0.137 C
+     - +0.001 C
+     - +0.092 C
+     - reported (no row on the nominal)
+   * - filter: sel_filt att62k_db, tau_dom_us (stretch budget lines)
+     - 23.1 dB, 18.1 us
+     - 20.8 dB, 15.5 us
+     - 31.3 dB, 30.6 us
+     - budget lines missed at the passive crossings; listed in signoff/pending (filter_corners);
+       tran below
+   * - whole macro: pd pd_ivdd_ua, pd_vout_mv, discharge
+     - 0.019 uA, 0.005 mV, 3.3 us
+     - 0.0007 uA, 0.0006 mV, 2.7 us
+     - 0.023 uA, 0.004 mV, 3.4 us
+     - met (1 uA, 1 mV)
+   * - whole macro: tran wake_us, ripple_c, dyn_c
+     - not run
+     - 47.0 us, 0.0001 C, 0.092 C
+     - 91.1 us, 0.0066 C, 0.038 C
+     - binding wake_up (100 us) and ripple (0.25 C) and the project row dyn_error (0.1 C) met;
+       the stretch wake-up line (50 us) missed at ff_hot_rchigh, where the filter's time
+       constants are longest, and RDY's error there 0.40 C against the project row's 0.5 C;
+       listed in signoff/pending (wake_up_stretch). tran at every tolerance half the default
+
+CI time
+-------
+
+The clean-clone run named in the README: CPUTIME. The clean-clone run of the previous landing
+took 247.6 core-minutes (user time) with four simulations at once; tran's five runs were about
+105 of them at 0.7 of every default tolerance, dc_room about 15. Since then tran runs at the
+second row of the convergence table (936 against 1177 s at tt), order, pd, brownout and
+tran_mm with a charge tolerance of 1 pC (their figures unchanged at tt; see the design failure notes),
+brownout 40 us shorter, and dc_room sweeps tran's DC twin (100 samples in 1.7 core-minutes).

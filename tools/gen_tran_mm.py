@@ -29,8 +29,8 @@ def main():
     circ = src[src.index("* KLU"):src.index(".nodeset")]
     # ripple only: the time-step settings of the other whole-macro benches, not tran's tighter ones
     circ = circ[circ.index(".option"):]
-    circ = "* KLU, Gear integration and a charge tolerance of 0.1 pC: the ripple is far above what the step\n" \
-           "* control leaves\n.option klu chgtol=1e-13 method=gear\n" + circ[circ.index("\n") + 1:]
+    circ = "* KLU, Gear integration and a charge tolerance of 1 pC: the ripple is far above what the step\n" \
+           "* control leaves\n.option klu chgtol=1e-12 method=gear\n" + circ[circ.index("\n") + 1:]
     amp = K99 * SIGMA
     alters = []
     saves = []

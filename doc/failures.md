@@ -188,3 +188,26 @@ Each entry: symptom, cause, fix. Newest last within each block.
   writes one check per shifter.
 - **The drv bench's VDDD-at-0 case never looked at the latches;** the earlier design's
   operating point drew 190 uA there with pd_ok still 1. Fix: pd_ok needs every latch at a rail.
+- **The clean-clone CI of the landing before this one ended with exit 2 after 69 minutes.**
+  (1) brownout printed no figure: its deck required RDY's first rise before 100.2 us, and RDY
+  rises at 104.7 us (194 clocks from ENS, which follows EN by about 3 us). Fix: RDY must rise
+  before the dip. (2) dyn_error read 0.107 C at ss_cold against 0.1 C (below, convergence).
+  (3) 247.6 core-minutes of user time against 200. Fix: see the next entries.
+- **CI's CPU time:** tran's five runs took about 105 of the 248 core-minutes (estimated from
+  the benches' shares in an earlier full run), dc_room about 15. Fixes: (1) ngspice's default
+  tolerances with vntol halved ran tran faster than the other settings tried on this netlist
+  (936 s against 1177 s at tt), and halving every tolerance from there moves dyn_c by 0.012 C
+  at tt, inside the specification's 0.02 C: tran now runs there. (2) The whole-macro benches
+  whose figures are counts, currents and thresholds (order, pd, brownout, tran_mm) run with a
+  charge tolerance of 1 pC instead of 0.1 pC; block runs at tt gave the same figures (order
+  207.406 clocks both ways, pd 0.00075 against 0.00077 uA, brownout 196.41 clocks and 0.003
+  against 0.004 C, tran_mm ripple 0.0654 against 0.0656 C) in 0.5 to 0.7 of the time for
+  order, brownout and tran_mm. (3) brownout's timeline moved 40 us earlier (its settled window
+  starts at 60.2 us, after tran's 49 us wake-up at tt). (4) dc_room sweeps tran's DC twin,
+  without the driver's 450 devices: 100 samples in 1.7 core-minutes (sigma 0.0119 C against
+  0.0112 C with other draws).
+- **Nodesets on the driver's latches did not shorten dc_temp.** A point that fell back to gmin
+  stepping showed each level shifter's latch swinging between two Newton iterates; latch nodes
+  at mid-rail and 300 Newton steps removed every fallback at -40 and 27 C (20 and 28 s for 32
+  points against 77 and 35 s), but at 125 C the same sweep took 2119 iterations against 1243,
+  and the whole dc_temp at tt ran longer than before. Reverted.
