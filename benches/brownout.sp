@@ -8,9 +8,10 @@
 *   rdy_fall_us         RDY's fall after the dip starts, from the dip's start
 *   dip_rdy_clocks      clocks from the end of the dip to RDY's second rise (a full count is 194)
 *   dip_err_c           |VP-VN at that rise - settled| / S0, settled over the four cycles before the dip
-* KLU, Gear integration and a charge tolerance of 1 pC for the time-step control: the figures
-* here are currents, thresholds and counts, far above what the step control leaves
-.option klu chgtol=1e-12 method=gear
+* KLU, Gear integration, reltol 2e-3 and a charge tolerance of 1 pC: the figures
+* here are currents, thresholds and counts, and came out the same at tt with 0.1 pC and the
+* default reltol
+.option klu chgtol=1e-12 reltol=2e-3 method=gear
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"

@@ -11,9 +11,10 @@
 *   order_vout_mv the larger of VP and VN just before the second ramp of each order (disabled)
 * Verilator starts the sequencer's registers at zero; random initial registers are tried in the
 * seq_rtl bench, with the reset that ENS drives here.
-* KLU, Gear integration and a charge tolerance of 1 pC for the time-step control: the figures
-* here are currents, thresholds and counts, far above what the step control leaves
-.option klu chgtol=1e-12 method=gear
+* KLU, Gear integration, reltol 2e-3 and a charge tolerance of 1 pC: the figures
+* here are currents, thresholds and counts, and came out the same at tt with 0.1 pC and the
+* default reltol
+.option klu chgtol=1e-12 reltol=2e-3 method=gear
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"

@@ -4,10 +4,11 @@ abotemp design review table
 Each finding of the design reviews ("abotemp design review of the plan": R1 to R8 on the plan,
 the second review of the plan's cases 1 and 2, L1 to L5 on the first landing, N4 and N5 on the
 new rows) and each finding of our own runs, with the test or run that covers it and its state.
-Unless a row names another run, figures come from ``make test`` on the working tree of
-2026-12-23 (``signoff run signoff/abotemp.toml``, every corner), given as tt / ss_cold / ff_hot,
-with the core extracted (capacitance only) and the other blocks as schematics. "Block runs"
-are ``signoff sim`` of one bench at one corner, or the hold bench run longer outside CI.
+Unless a row names another run, figures come from the clean-clone CI run of commit 283f6f2
+(``.ci/run`` with an empty HOME, 2026-12-23: ``signoff run`` on both configurations, every
+corner), given as tt / ss_cold / ff_hot, with the core extracted (capacitance only) and the
+other blocks as schematics. "Block runs" are ``signoff sim`` of one bench at one corner, or
+the hold bench run longer outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -36,19 +37,20 @@ are ``signoff sim`` of one bench at one corner, or the hold bench run longer out
      - serious
      - track-and-hold, hold capacitors (now 4 pF, see L2), half-size dummies
      - ``tran`` dyn_c (project row dyn_error, 0.1 C)
-     - met: 0.087 / 0.091 / 0.085 C
+     - met: 0.097 / 0.069 / 0.066 C (at ss_cold about 0.02 C of it is the step control's, see
+       "dyn_c convergence")
    * - R4
      - one mismatch draw must serve all 32 sub-states
      - serious
      - one instance, the sub-states as one DC sweep of one source (in dc_room, of tran's DC twin)
      - ``dc_room`` t1_c beside t_c
-     - met: sigma 0.011 C averaged, 0.51 C for sub-state 0 alone (100 samples)
+     - met: sigma 0.012 C averaged, 0.45 C for sub-state 0 alone (100 samples)
    * - R5
      - wake-up counts overlapped the bias start and the pre-charge
      - serious
      - counts in sequence; the sequencer's reset now also waits for the reference (BOK)
      - ``tran`` wake_us and rdy_err_c, ``startup``
-     - met: wake_us 49.0 / 57.0 / 45.1 us, rdy_err_c 0.012 / 0.12 / 0.030 C
+     - met: wake_us 49.0 / 57.0 / 45.5 us, rdy_err_c 0.014 / 0.12 / 0.028 C
    * - R6
      - switches lack gate drive at ss, -40 C, 1.62 V
      - serious
@@ -81,7 +83,7 @@ are ``signoff sim`` of one bench at one corner, or the hold bench run longer out
      - serious
      - unit mirror L = 20 + 10 um (0.31% sigma)
      - ``tran_mm`` at ff_hot (schematic cells)
-     - met: 0.086 C with the 3-sigma tone of the 0.4% budget
+     - met: 0.087 C with the 3-sigma tone of the 0.4% budget
    * - L1
      - tran's DC twin solved by KLU, 0.32 mV high at tt
      - serious
@@ -96,8 +98,9 @@ are ``signoff sim`` of one bench at one corner, or the hold bench run longer out
      - wells on the hold nodes; the hold capacitors 2 to 4 pF (the opening switch's charge differs
        between the two levels, and the filter's slow coupling turns it into an offset near 1/C)
      - ``tran`` dyn_c and dyn_signed_c; ``hold`` (project row selector_offset)
-     - met: dyn_c 0.087 / 0.091 / 0.085 C; dyn_signed_c at tt -0.035 / -0.087 / -0.163 C at
-       -40 / 27 / 125 C, a spread of 0.13 C (budget 0.3 C)
+     - met: dyn_c 0.097 / 0.069 / 0.066 C; dyn_signed_c at tt -0.060 / -0.097 / -0.180 C at
+       -40 / 27 / 125 C, a spread of 0.12 C (budget 0.3 C); selector_offset sigma 0.064 C (30
+       samples, limit 0.088 C)
    * - L3
      - 7.29 uA into VDD at ff_hot with VDDD absent and EN low
      - serious
@@ -112,7 +115,7 @@ are ``signoff sim`` of one bench at one corner, or the hold bench run longer out
        power-down), BOK into the sequencer's reset
      - ``startup`` (three events), ``brownout`` (whole macro, tt)
      - met: settle_us 4.9 / 7.1 / 5.7 us; after the dip RDY falls within 1.6 us and rises again
-       196 clocks after the dip, within 0.006 C of the settled output
+       196 clocks after the dip, within 0.003 C of the settled output
    * - L5
      - the sensitivity is 2.2% above (k/q) ln 15
      - note
@@ -131,7 +134,7 @@ are ``signoff sim`` of one bench at one corner, or the hold bench run longer out
      - minor
      - tran prints dyn_signed_c
      - ``tran`` at tt, -40 / 27 / 125 C
-     - met: spread 0.13 C, under 0.3 C
+     - met: spread 0.12 C, under 0.3 C
    * - B1
      - the reference's loop had 26 to 28 deg of phase margin at every corner (found by the new
        bias_loop bench; the earlier design too)
@@ -261,7 +264,12 @@ CI time
 
 The clean-clone run named in the README: CPUTIME. The clean-clone run of the previous landing
 took 247.6 core-minutes (user time) with four simulations at once; tran's five runs were about
-105 of them at 0.7 of every default tolerance, dc_room about 15. Since then tran runs at the
-second row of the convergence table (936 against 1177 s at tt), order, pd, brownout and
-tran_mm with a charge tolerance of 1 pC (their figures unchanged at tt; see the design failure notes),
-brownout 40 us shorter, and dc_room sweeps tran's DC twin (100 samples in 1.7 core-minutes).
+105 of them at 0.7 of every default tolerance, dc_room about 15. Then tran moved to the second
+row of the convergence table (936 against 1177 s at tt), order, pd, brownout and tran_mm to a
+charge tolerance of 1 pC (their figures unchanged at tt; see the design failure notes),
+brownout to a timeline 40 us shorter, and dc_room to tran's DC twin (100 samples in 1.7
+core-minutes): the clean-clone run of commit 283f6f2 took 202.5 core-minutes, of which tran
+about 112, dc_temp 29, dc_supply 15 (11 of them at ff_hot, where its points fell back to gmin
+stepping), hold 9, pd 9, order 8, brownout 5 and tran_mm 7. Since then dc_supply re-reads the
+circuit at each supply point so that its nodesets follow VDD (50 s at ff_hot), and order, pd
+and brownout run at reltol 2e-3.

@@ -203,8 +203,10 @@ def dc_supply():
                   "1.62 and 1.98 V, at 27 C (row supply_change; design review R2, R8).")
     txt += ("* Prints dsupply_c (largest minus least average over the ten supply points, / S0),\n"
             "* iu_min_ua, iu_max_ua and diu_pct (unit current change over the points, R2).\n"
-            "* VDD is swept inside each sub-state; VDDD is set twice. No figure unless every\n"
-            "* point passed its state check.\n")
+            "* Each supply point sets the parameters vdd and vddd and re-reads the circuit (alterparam,\n"
+            "* reset), so that the nodesets follow VDD: swept as a source under nodesets made for the\n"
+            "* corner's VDD, a point 0.36 V away fell back to gmin stepping (ff_hot, 11 minutes).\n"
+            "* No figure unless every point passed its state check.\n")
     txt += control_head()
     txt += "\n".join([
         "let nbad = 0",
@@ -215,31 +217,30 @@ def dc_supply():
         "setplot new",
         "set accp = $curplot",
         "foreach vdh 1.62 1.98",
-        "  alter vvddd dc = $vdh",
-        "  dc vvdd 1.62 1.98 0.09 vkk 0 31 1",
+        "  foreach vdv 1.62 1.71 1.80 1.89 1.98",
+        "    alterparam vdd = $vdv",
+        "    alterparam vddd = $vdh",
+        "    reset",
+        "    dc vkk 0 31 1",
     ]) + "\n"
-    txt += "\n".join("  " + x for x in state_check().strip("\n").split("\n")) + "\n"
+    txt += "\n".join("    " + x for x in state_check().strip("\n").split("\n")) + "\n"
     txt += "\n".join([
-        "  if (nok eq 160) & (length(ok) eq 160)",
-        "    let d = v(vp) - v(vn)",
-        "    let pos = vector(160) - 5*floor(vector(160)/5)",
-        "    foreach j 0 1 2 3 4",
-        "      let pick = pos eq $j",
-        "      let avg = mean(d*pick)*5",
-        "      let iua = mean(iu*pick)*5",
-        "      let vpt = mean(vd*pick)*5",
+        "    if (nok eq 32) & (length(ok) eq 32)",
+        "      let avg = mean(v(vp) - v(vn))",
+        "      let iua = mean(iu)",
         "      let {$accp}.amin = {$accp}.amin + (avg - {$accp}.amin)*(avg lt {$accp}.amin)",
         "      let {$accp}.amax = {$accp}.amax + (avg - {$accp}.amax)*(avg gt {$accp}.amax)",
         "      let {$accp}.iumin = {$accp}.iumin + (iua - {$accp}.iumin)*(iua lt {$accp}.iumin)",
         "      let {$accp}.iumax = {$accp}.iumax + (iua - {$accp}.iumax)*(iua gt {$accp}.iumax)",
         "      let avg_mv = avg*1e3",
         "      let iua_ua = iua*1e6",
+        "      let vpt = vd[0]",
         "      echo \"point vdd $&vpt vddd $vdh: avg_mv $&avg_mv iu_ua $&iua_ua\"",
+        "    else",
+        "      let {$accp}.nbad = {$accp}.nbad + 1",
         "    end",
-        "  else",
-        "    let {$accp}.nbad = {$accp}.nbad + 1",
+        "    setplot $accp",
         "  end",
-        "  setplot $accp",
         "end",
         "if nbad eq 0",
         f"  let dsupply_c = (amax - amin)/{S0}",
@@ -251,7 +252,7 @@ def dc_supply():
         "  echo \"iu_max_ua = $&iu_max_ua\"",
         "  echo \"diu_pct = $&diu_pct\"",
         "else",
-        "  echo \"dc_supply: $&nbad of 2 VDDD settings had points that failed their state check: no figure\"",
+        "  echo \"dc_supply: $&nbad of 10 supply points had sub-states that failed their state check: no figure\"",
         "end",
     ]) + "\n.endc\n.end\n"
     return txt

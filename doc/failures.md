@@ -205,7 +205,13 @@ Each entry: symptom, cause, fix. Newest last within each block.
   order, brownout and tran_mm. (3) brownout's timeline moved 40 us earlier (its settled window
   starts at 60.2 us, after tran's 49 us wake-up at tt). (4) dc_room sweeps tran's DC twin,
   without the driver's 450 devices: 100 samples in 1.7 core-minutes (sigma 0.0119 C against
-  0.0112 C with other draws).
+  0.0112 C with other draws). With these the clean-clone CI took 202.5 core-minutes.
+- **dc_supply took 11 minutes at ff_hot, 128 of its 320 points in gmin stepping.** The deck
+  swept VDD as a source, and the reference's nodesets, written for the corner's VDD (1.98 V),
+  lay 0.36 V from the solution at 1.62 V. Fix: each supply point sets the parameters vdd and
+  vddd and re-reads the circuit (alterparam, reset), so the nodesets follow: 50 s at ff_hot,
+  dsupply_c 0.00111997 against 0.00112006 C (block run). order, pd and brownout also run at
+  reltol 2e-3: the same figures at tt in 0.6 to 0.9 of the time (block runs).
 - **Nodesets on the driver's latches did not shorten dc_temp.** A point that fell back to gmin
   stepping showed each level shifter's latch swinging between two Newton iterates; latch nodes
   at mid-rail and 300 Newton steps removed every fallback at -40 and 27 C (20 and 28 s for 32
