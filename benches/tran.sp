@@ -16,8 +16,9 @@
 *               static sub-states after the transient with the default sparse solver.
 * S0 = 233.35 uV/K.
 * KLU and Gear integration (trapezoidal integration rang on the emitter nodes), ngspice's default
-* tolerances with vntol halved, charge tolerance 0.1 pC. At tt dyn_signed_c was -0.094 C here and
-* -0.081 C with every tolerance halved (the design review's dyn_c convergence table)
+* tolerances with vntol halved, charge tolerance 0.1 pC. On an earlier netlist dyn_signed_c at tt
+* was -0.094 C here and -0.081 C with every tolerance halved (the design review's dyn_c
+* convergence table)
 .option klu method=gear chgtol=1e-13 vntol=5e-7
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice

@@ -4,7 +4,7 @@ abotemp design review table
 Each finding of the design reviews ("abotemp design review of the plan": R1 to R8 on the plan,
 the second review of the plan's cases 1 and 2, L1 to L5 on the first landing, N4 and N5 on the
 new rows) and each finding of our own runs, with the test or run that covers it and its state.
-Unless a row names another run, figures come from the clean-clone CI run of commit 283f6f2
+Unless a row names another run, figures come from the clean-clone CI run of commit dc14e24
 (``.ci/run`` with an empty HOME, 2026-12-23: ``signoff run`` on both configurations, every
 corner), given as tt / ss_cold / ff_hot, with the core extracted (capacitance only) and the
 other blocks as schematics. "Block runs" are ``signoff sim`` of one bench at one corner, or
@@ -90,8 +90,10 @@ the hold bench run longer outside CI.
      - the twin is a circuit of its own, swept with the default sparse solver and the DC benches'
        tolerances after the transient (solved inside the transient's circuit it settled in a false
        state); tran with Gear at tolerances where halving them moves dyn_c by 0.02 C or less
-     - ``tran`` dc_avg_mv equals dc_room's 70.975 mV at tt; convergence runs below
-     - fixed; see "dyn_c convergence"
+     - ``tran`` dc_avg_mv 70.9752 mV at tt equals dc_supply's 1.8 V point with the whole driver
+       (70.9752 mV); convergence runs below
+     - reference fixed; convergence shown at tt (0.012 C), 0.022 C at ss_cold: open in
+       signoff/pending (dyn_c_convergence); see "dyn_c convergence"
    * - L2
      - the selector's pfet wells on EA and EB put the output 2.1 to 2.2 C high
      - serious
@@ -160,10 +162,11 @@ the hold bench run longer outside CI.
 dyn_c convergence
 -----------------
 
-The tran bench at tt, 27 C, run outside CI (ngspice directly on this run's deck, schematic
-cells, 2026-12-23) at several time-step and Newton tolerances, all with KLU and Gear. The first
-column scales reltol, vntol, abstol and the charge tolerance together against ngspice's defaults
-(charge tolerance 0.1 pC in the first two rows). CI runs the second row, the fastest.
+The tran bench at tt, 27 C, run outside CI (ngspice directly on the tran deck of an earlier
+netlist of 2026-12-23, schematic cells) at several time-step and Newton tolerances, all with KLU
+and Gear. The first column scales reltol, vntol, abstol and the charge tolerance together
+against ngspice's defaults (charge tolerance 0.1 pC in the first two rows). CI runs the second
+row, the fastest; on the landed netlist it reads -0.097 C at tt (the README's run).
 
 .. list-table::
    :header-rows: 1
@@ -262,14 +265,19 @@ sequencer ran inside pd, a whole-macro transient. tran ran once at the two passi
 CI time
 -------
 
-The clean-clone run named in the README: CPUTIME. The clean-clone run of the previous landing
-took 247.6 core-minutes (user time) with four simulations at once; tran's five runs were about
-105 of them at 0.7 of every default tolerance, dc_room about 15. Then tran moved to the second
-row of the convergence table (936 against 1177 s at tt), order, pd, brownout and tran_mm to a
-charge tolerance of 1 pC (their figures unchanged at tt; see the design failure notes),
-brownout to a timeline 40 us shorter, and dc_room to tran's DC twin (100 samples in 1.7
-core-minutes): the clean-clone run of commit 283f6f2 took 202.5 core-minutes, of which tran
-about 112, dc_temp 29, dc_supply 15 (11 of them at ff_hot, where its points fell back to gmin
-stepping), hold 9, pd 9, order 8, brownout 5 and tran_mm 7. Since then dc_supply re-reads the
-circuit at each supply point so that its nodesets follow VDD (50 s at ff_hot), and order, pd
-and brownout run at reltol 2e-3.
+The clean-clone run named in the README (commit dc14e24, nothing else running on the machine):
+132.8 core-minutes of user time and 0.9 of system time, 36.6 minutes with four simulations at
+once. From its runs' start and end times: tran 68 (five runs of 12 to 15 minutes), dc_temp 21,
+order 12, hold 7, pd 7, tran_mm 5, brownout 4, dc_supply 2.5, drv 2, dc_room 1.3, the faults
+and the core's configuration about 3.
+
+The clean-clone run of the previous landing took 247.6 core-minutes; tran's five runs were
+then at 0.7 of every default tolerance. Then tran moved to the second row of the convergence
+table (936 against 1177 s at tt), order, pd, brownout and tran_mm to a charge tolerance of
+1 pC and the first three to reltol 2e-3 (their figures unchanged at tt; see the design
+failure notes), brownout to a timeline 40 us shorter, dc_room to tran's DC twin (100 samples
+in 1.7 core-minutes), and dc_supply to re-reading the circuit at each supply point so that its
+nodesets follow VDD (ff_hot 11 minutes to 50 s). An intermediate clean-clone run (commit
+283f6f2) read 202.5 core-minutes while block simulations of these changes ran beside it on the
+same machine; its tran runs took 22 minutes each against 13 to 15 here, so CPU time measured
+this way moves by half with the machine's load.

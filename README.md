@@ -44,7 +44,46 @@ res and cap low). The first seven rows are the specification's binding rows. The
 `tools/results_table.py` from the values.csv files of the run named under it; the last column
 says which netlist each figure comes from.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_cold | ff_hot | unit | source |
+|---|---|---|---|---|---|---|---|
+| nonlinearity | dc_temp.nl_c | <= 0.5 | 0.1854 | 0.1794 | 0.197 | C | extracted core |
+| mismatch_spread | dc_room.t_c | <= 0.1 (sigma of 100) | 0.01195 | - | - | C | extracted core |
+| wake_up | tran.wake_us | <= 100 | 48.96 | 56.96 | 45.45 | us | extracted core |
+| ripple | tran.ripple_c | <= 0.25 | 0.0003428 | 0.001071 | 0.0001286 | C | extracted core |
+| supply_change | dc_supply.dsupply_c | <= 0.3 | 0.0008526 | 0.0007492 | 0.00112 | C | extracted core |
+| supply_current | tran.iq_ua | <= 80 | 11.84 | - | - | uA | extracted core |
+| pd_current | pd.pd_ivdd_ua | <= 1 | 0.0007505 | 0.0006841 | 0.02267 | uA | extracted core |
+| nonlinearity_stretch | dc_temp.nl_c | <= 0.2 (stretch) | 0.1854 | 0.1794 | 0.197 | C | extracted core |
+| wake_up_stretch | tran.wake_us | <= 50 (stretch) | 48.96 | 56.96 | 45.45 | us | extracted core |
+| output_function | tran.dyn_c | <= 0.5 | 0.09688 | 0.06914 | 0.06589 | C | extracted core |
+| output_function_typical | tran.dyn_c | <= 0.5 | 0.06028, 0.1804 | - | - | C | extracted core |
+| startup | startup.settle_us | <= 12 | 4.906 | 7.145 | 5.688 | us | schematic |
+| bias_stability | bias_loop.pm_deg | >= 45 | 55.28 | 55.16 | 56.57 | deg | schematic |
+| model_agreement | model.agree_c | <= 0.2 | no value | no value | no value | C | extracted core |
+| seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  | RTL |
+| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks | RTL |
+| seq_reset | seq_reset.unknown_outputs | <= 0 | no value | - | - |  | extracted core |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 | no value | - | - | ns | extracted core |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 | no value | - | - | ns | extracted core |
+| flow_violations | flow.violations | <= 0 | no value | - | - |  | extracted core |
+| vp_high | dc_temp.vdiff_min_mv | >= 40 | 55.06 | 55.08 | 55.04 | mV | extracted core |
+| dyn_error | tran.dyn_c | <= 0.1 | 0.09688 | 0.06914 | 0.06589 | C | extracted core |
+| selector_offset | hold.hold_c | <= 0.088 (sigma of 30) | 0.06443 | - | - | C | extracted core |
+| ripple_mismatch | tran_mm.ripple_c | <= 0.25 | - | - | 0.08729 | C | schematic |
+| rdy_error | tran.rdy_err_c | <= 0.5 | 0.01354 | 0.1232 | 0.02833 | C | extracted core |
+| pd_outputs | pd.pd_vout_mv | <= 1 | 0.000364 | 0.0006016 | 0.003956 | mV | extracted core |
+| supply_order | order.order_rdy_clocks | >= 194 | 207.4 | 212.4 | 207.4 | clocks | extracted core |
+| brownout_rdy | brownout.dip_rdy_clocks | >= 194 | 196.4 | - | - | clocks | extracted core |
+| brownout_error | brownout.dip_err_c | <= 0.5 | 0.003043 | - | - | C | extracted core |
+| headroom | headroom.overdrive_mv | >= 150 | - | 184.4 | - | mV | schematic |
+| drv_margin | drv.margin_ns | >= 5 | 16.14 | 16.11 | 15.12 | ns | schematic |
+| filter_attenuation | sel_filt.att62k_db | >= 24 (stretch) | 25.92 | 28.75 | 23.08 | dB | schematic |
+| filter_tau | sel_filt.tau_dom_us | <= 25 (stretch) | 21.83 | 26.15 | 18.13 | us | schematic |
+| noise | noise.noise_c | (stretch) | 0.132 | 0.1162 | 0.1525 | C | extracted core |
+| substate_spread | dc_room.t1_c | (sigma of 100) (stretch) | 0.4536 | - | - | C | extracted core |
+| core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1282 | 0.1294 | 0.1272 | C | extracted core |
+
+Figures from `clean-clone .ci/run of commit dc14e24, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
 
 The planted faults (ls_stuck, no_startup and seq_swap_stuck in the macro's configuration,
 core_dummy_on_ea in the core's) were each caught in the same run. The locked rows of the next

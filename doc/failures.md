@@ -205,7 +205,8 @@ Each entry: symptom, cause, fix. Newest last within each block.
   order, brownout and tran_mm. (3) brownout's timeline moved 40 us earlier (its settled window
   starts at 60.2 us, after tran's 49 us wake-up at tt). (4) dc_room sweeps tran's DC twin,
   without the driver's 450 devices: 100 samples in 1.7 core-minutes (sigma 0.0119 C against
-  0.0112 C with other draws). With these the clean-clone CI took 202.5 core-minutes.
+  0.0112 C with other draws). With these a clean-clone CI read 202.5 core-minutes, measured
+  while other simulations ran on the machine (tran 22 minutes a run against 13 to 15 alone).
 - **dc_supply took 11 minutes at ff_hot, 128 of its 320 points in gmin stepping.** The deck
   swept VDD as a source, and the reference's nodesets, written for the corner's VDD (1.98 V),
   lay 0.36 V from the solution at 1.62 V. Fix: each supply point sets the parameters vdd and
