@@ -33,8 +33,9 @@ VP-VN rises 238.6 uV/C at tt, 2.2% above S0 = (k/q) ln 15 (n_eff 1.022): the kit
 adds reverse Early, high-injection and recombination terms that do not cancel between 0.25 and
 3.75 uA. Without trim the user reads temperature through the typical line, VP-VN = 64.555 mV +
 238.585 uV/C x T (dc_temp at tt, extracted core). Read through that line, the corners stay
-within 0.19 C (tt), 0.28 C (ss_cold) and 0.34 C (ff_hot) over -40..125 C; converted with S0
-instead, the reading is about 4 C high at 27 C. dc_temp prints the slope, n_eff and the reading
+within 0.19 C (tt), 0.28 C (ss_cold) and 0.34 C (ff_hot) over -40..125 C (dc_temp's
+read_err_c, extracted core, in the clean-clone run named under Results); converted with S0
+instead, the reading is about 4 C high at 27 C (computed from the typical line). dc_temp prints the slope, n_eff and the reading
 error at every corner.
 
 ## Results
