@@ -195,7 +195,7 @@ Each entry: symptom, cause, fix. Newest last within each block.
   (3) 247.6 core-minutes of user time against 200. Fix: see the next entries.
 - **CI's CPU time:** tran's five runs took about 105 of the 248 core-minutes (estimated from
   the benches' shares in an earlier full run), dc_room about 15. Fixes: (1) ngspice's default
-  tolerances with vntol halved ran tran faster than the other settings tried on this netlist
+  tolerances with vntol halved ran tran faster than the other settings tried on an earlier netlist
   (936 s against 1177 s at tt, convergence runs outside CI), and halving every tolerance from there moves dyn_c by 0.012 C
   at tt, inside the specification's 0.02 C: tran now runs there. (2) The whole-macro benches
   whose figures are counts, currents and thresholds (order, pd, brownout, tran_mm) run with a
