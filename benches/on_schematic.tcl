@@ -4,6 +4,7 @@
 # here, and its figures are schematic figures. Usage: tclsh benches/on_schematic.tcl DECK
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches spice_run.tcl]
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh benches/on_schematic.tcl DECK"
     exit 2
@@ -34,16 +35,7 @@ puts $fh [join $out "\n"]
 close $fh
 
 # run; any ngspice error voids the figures
-cd $dir
-set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-set fh [open run.log]
-set log [read $fh]
-close $fh
-set bad [regexp -line -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|undefined parameter} $log hit]
-if {$status || $bad} {
-    puts stderr "on_schematic: ngspice failed on [lindex $argv 0]: [expr {$bad ? $hit : $message}] (see $dir/run.log)"
-    exit 1
-}
+set log [spice_run $dir run.sp run.log]
 foreach line [split $log "\n"] {
     if {[regexp {^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
         puts "$name = $value"

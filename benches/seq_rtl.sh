@@ -9,9 +9,9 @@ out=${SIGNOFF_DIR:-$root/build/seq_rtl}
 mkdir -p "$out"
 verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
   --x-initial unique --x-assign unique --top-module seq_rtl_tb \
-  --Mdir "$out/obj" "$root/benches/seq_rtl_tb.sv" "$root/rtl/abotemp_seq.sv" > "$out/build.log" 2>&1 \
+  --Mdir "$out/obj" "$root/benches/seq_rtl_tb.sv" "$root/rtl/abotemp_seq.sv" "$root/model/abotemp_model.sv" > "$out/build.log" 2>&1 \
   || { echo "seq_rtl: verilator build failed, see $out/build.log" >&2; exit 1; }
-"$out/obj/Vseq_rtl_tb" +verilator+rand+reset+2 +verilator+seed+7 > "$out/sim.log" 2>&1 \
+"$out/obj/Vseq_rtl_tb" +verilator+rand+reset+2 +verilator+seed+7 +model_params="$root/model/params_tt.txt" > "$out/sim.log" 2>&1 \
   || { echo "seq_rtl: simulation failed, see $out/sim.log" >&2; exit 1; }
 grep '^FAIL' "$out/sim.log" || true
 for f in failures rdy_clocks; do

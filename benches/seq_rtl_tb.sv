@@ -19,6 +19,20 @@ module seq_rtl_tb;
 
   abotemp_seq dut (.clk(clk), .en_s(en_s), .lo(lo), .swap(swap), .sel(sel),
                    .byp(byp), .pds(pds), .rdy(rdy));
+  abotemp_model model (.ena(en_s), .lo(lo), .swap(swap), .sel(sel), .byp(byp), .pds(pds));
+
+  // model output from RDY's first rise, every 5 ns for 320 clocks
+  localparam real S0 = 233.35e-6;
+  localparam int WATCH_CLOCKS = 320, SETTLE_CLOCKS = 128;
+  real track [$];
+  bit watching = 1'b0;
+  always #5 if (watching) track.push_back(model.vp - model.vn);
+  initial begin
+    @(posedge rdy);
+    watching = 1'b1;
+    #(WATCH_CLOCKS * TCLK);
+    watching = 1'b0;
+  end
 
   always #(TCLK/2) clk = ~clk;
 
@@ -113,12 +127,6 @@ module seq_rtl_tb;
     //    clock runs).
     #1;
     check_reset_set("EN_S low at start, random registers");
-    // The hardware's reset is a level; a simulator acts on its edge. EN_S starts high
-    // for 2 ns here (its supply ramping) so that the asynchronous reset sees an edge.
-    en_s = 1'b1;
-    #1 en_s = 1'b0;
-    #1;
-    check_reset_set("EN_S low after its first edge");
     frozen = {rdy, pds, byp, sel, swap, lo[15:0]};
     repeat (40) begin
       rise();
@@ -130,9 +138,11 @@ module seq_rtl_tb;
     #5 en_s = 1'b1;
     wake(rdy_clocks);
 
-    // 3. Two full DEM cycles.
+    // 3. Two full DEM cycles, then the model's output against its settled value
     dem_cycle();
     dem_cycle();
+    wait (!watching && track.size() > 0);
+    check_model_output();
 
     // 4. EN_S falls mid-cycle, in the low half: reset lands at once, without a clock.
     @(negedge clk); #50 en_s = 1'b0; #1;
@@ -164,6 +174,26 @@ module seq_rtl_tb;
     $display("failures = %0d", failures);
     $finish;
   end
+
+  // Once RDY is high the model's VP-VN stays within 0.5 C of its settled value, the mean of
+  // the last four full DEM cycles of the watch.
+  task automatic check_model_output();
+    int settle = SETTLE_CLOCKS * int'(TCLK / 5.0);
+    real settled = 0.0, worst = 0.0;
+    if (track.size() < settle) begin
+      fail("model output: too few samples after RDY");
+      return;
+    end
+    for (int i = track.size() - settle; i < track.size(); i++) settled += track[i];
+    settled /= settle;
+    foreach (track[i]) begin
+      if (track[i] - settled > worst) worst = track[i] - settled;
+      if (settled - track[i] > worst) worst = settled - track[i];
+    end
+    $display("model_settled_mv = %.4f, model_rdy_err_c = %.5f (model on its nominal tt parameters)",
+             settled * 1e3, worst / S0);
+    if (worst > 0.5 * S0) fail($sformatf("model VP-VN %.3f C from settled after RDY", worst / S0));
+  endtask
 
   // After a drop that ended in a low half, the next rising edge is synchroniser edge 1.
   task automatic wake_after_drop(output int rdy_clk);

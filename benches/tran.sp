@@ -68,6 +68,7 @@ echo "iq_ua = $&iq_ua"
 echo "rdy_us = $&rdy_us"
 echo "rdy_err_c = $&rdy_err_c"
 echo "vn_err_byp_mv = $&vn_err_byp_mv"
+wrdata tran_vdiff.txt d
 * DC 32-sub-state average of the twin, same corner, as a circuit of its own (benches/tran_twin.cir
 * after this run's corner header): the default sparse solver (KLU has solved these sub-states up
 * to 0.63 mV wrong) and the DC benches' tolerances

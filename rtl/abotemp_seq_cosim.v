@@ -1,13 +1,9 @@
-// abotemp_seq_cosim: wrapper of abotemp_seq for ngspice's d_cosim (built by
-// `ngspice vlnggen` through the Makefile's target `cosim`). vlnggen reorders ports,
-// so the wrapper has one input vector and one output vector. SystemVerilog in a .v
-// file: vlnggen names its library after the first argument ending in .v.
+// abotemp_seq_cosim: abotemp_seq with one input and one output vector, for ngspice's d_cosim
 //
-//   din  = {en_s, clk}
-//   dout = {rdy, pds, byp, sel[3:0], swap, lo[15:0]}   (24 bits)
-//
-// In a d_cosim instance the first node of each list is the vector's most
-// significant bit: [ens clko] [rdy pds byp sel3 sel2 sel1 sel0 swap lo15 ... lo0].
+// vlnggen reorders ports, so the wrapper has one vector each way, and it names the library
+// after the first .v argument, so this SystemVerilog file is a .v. In a d_cosim instance the
+// first node of each list is the vector's most significant bit:
+// [ens clko] [rdy pds byp sel3 sel2 sel1 sel0 swap lo15 ... lo0].
 module abotemp_seq_cosim (
   input  logic [1:0]  din,
   output logic [23:0] dout

@@ -181,3 +181,58 @@ def test_typical_line_needs_a_positive_slope(tmp_path):
     r = run_typical(p, 0.07, -S0)
     assert r.returncode != 0
     assert "read_err_c" not in r.stdout
+
+
+def test_residuals_file(tmp_path):
+    # a bent line: the residuals are the points less the least-squares line, over its slope,
+    # positive above the line (both ends of an upward bend) and negative in the middle
+    temps = list(range(-40, 130, 5))
+    c = 5e-8  # V/C^2: about +0.94 C at both ends and -0.52 C in the middle
+
+    def v(t):
+        return S0 * (t + 273.15) + c * (t - 42.5) ** 2
+
+    p = write_sweep(tmp_path / "s.txt", v, temps)
+    n = len(temps)
+    mx, my = sum(temps) / n, sum(v(t) for t in temps) / n
+    b = sum((t - mx) * (v(t) - my) for t in temps) / sum((t - mx) ** 2 for t in temps)
+    a = my - b * mx
+    out = tmp_path / "res.txt"
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "nonlin.py"), str(p),
+                        "--residuals", str(out)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout == run_cli(p).stdout
+    rows = [[float(f) for f in line.split()] for line in out.read_text().splitlines()
+            if not line.startswith("#")]
+    assert [row[0] for row in rows] == temps
+    for t, vdiff_mv, fit_mv, res_c in rows:
+        assert vdiff_mv == pytest.approx(v(t) * 1e3, abs=1e-6)
+        assert fit_mv == pytest.approx((a + b * t) * 1e3, abs=1e-6)
+        assert res_c == pytest.approx((v(t) - a - b * t) / b, abs=2e-6)
+    assert rows[0][3] > 0.8 and rows[-1][3] > 0.8 and rows[n // 2][3] < -0.4
+    assert max(abs(row[3]) for row in rows) == pytest.approx(figures(r.stdout)["nl_c"], abs=2e-6)
+
+
+def test_residuals_not_written_on_error(tmp_path):
+    p = write_sweep(tmp_path / "s.txt", lambda t: S0 * (t + 273.15), temps=list(range(-40, 100, 5)))
+    out = tmp_path / "res.txt"
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "nonlin.py"), str(p),
+                        "--residuals", str(out)], capture_output=True, text=True)
+    assert r.returncode != 0
+    assert not out.exists()
+
+
+def test_residuals_file_with_reading_error(tmp_path):
+    # read through a line 1% shallower than the points: -40 C reads 0.4 C low, 125 C 1.25 C high
+    p = write_sweep(tmp_path / "s.txt", lambda t: S0 * (1.01 * t) + 0.07)
+    out = tmp_path / "res.txt"
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "nonlin.py"), str(p),
+                        "--typical", "0.07", repr(S0), "--residuals", str(out)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    rows = {int(float(line.split()[0])): [float(f) for f in line.split()[1:]]
+            for line in out.read_text().splitlines() if not line.startswith("#")}
+    assert all(len(row) == 4 for row in rows.values())
+    assert rows[-40][3] == pytest.approx(-0.4, abs=1e-4)
+    assert rows[125][3] == pytest.approx(1.25, abs=1e-4)
+    assert rows[0][3] == pytest.approx(0.0, abs=1e-4)

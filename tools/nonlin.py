@@ -19,7 +19,10 @@ of any sub-state at any temperature: VP must always carry the branch biased by
 fifteen units). Given the typical transfer line (--typical INTERCEPT_V SLOPE_V_PER_C),
 it also reads each averaged point through that line, as an untrimmed user would,
 and prints the reading error T_read - T: its extremes `read_err_min_c` and
-`read_err_max_c` and the largest magnitude `read_err_c`. Any fault in the data (a missing file, an unparsed line, a NaN, a
+`read_err_max_c` and the largest magnitude `read_err_c`. Given --residuals FILE, it also
+writes each temperature's average, the fitted line there and the residual in degrees to
+FILE, with the reading error as a fifth column when the typical line is given, for the
+datasheet's plots. Any fault in the data (a missing file, an unparsed line, a NaN, a
 missing or repeated sub-state, too few temperatures, a sweep that does not span the
 range asked for) is an error: a message on stderr, exit status 1, and no figure.
 """
@@ -108,6 +111,18 @@ def reading_errors(points, intercept, slope):
     return [(v - intercept) / slope - t for t, v in points]
 
 
+def write_residuals(path, points, intercept, slope, errors=None):
+    """Writes each averaged point, the fitted line at its temperature and the residual over
+    the fitted slope (C, signed: above the line is positive), and the reading error if given."""
+    with open(path, "w") as fh:
+        fh.write(f"# nonlin.py residuals: intercept_mv {intercept * 1e3:.6f} slope_uv_per_c {slope * 1e6:.6f}\n")
+        fh.write("# temp_c vdiff_mv fit_mv residual_c" + (" read_err_c\n" if errors else "\n"))
+        for i, (t, v) in enumerate(points):
+            fit = intercept + slope * t
+            line = f"{t:g} {v * 1e3:.9f} {fit * 1e3:.9f} {(v - fit) / slope:.6f}"
+            fh.write(line + (f" {errors[i]:.6f}\n" if errors else "\n"))
+
+
 def check_span(points, t_lo, t_hi, max_step):
     temps = [t for t, _ in points]
     if temps[0] > t_lo + 1e-9 or temps[-1] < t_hi - 1e-9:
@@ -125,6 +140,9 @@ def main(argv=None):
     ap.add_argument("--typical", nargs=2, type=float, metavar=("INTERCEPT_V", "SLOPE_V_PER_C"),
                     help="typical transfer line (V at 0 C, V/C) to read the points through")
     ap.add_argument("--max-step", type=float, default=5.0, help="coarsest step allowed, C (default 5)")
+    ap.add_argument("--residuals", metavar="FILE",
+                    help="write temp_c, vdiff_mv, fit_mv, residual_c (and read_err_c with --typical) "
+                         "of each averaged point to FILE")
     args = ap.parse_args(argv)
     path = args.sweep
     if not os.path.dirname(path) and os.environ.get("SIGNOFF_DIR"):
@@ -139,6 +157,12 @@ def main(argv=None):
     except SweepError as err:
         print(f"nonlin: error: {err}", file=sys.stderr)
         return 1
+    if args.residuals:
+        try:
+            write_residuals(args.residuals, points, intercept, slope, errors)
+        except OSError as err:
+            print(f"nonlin: error: cannot write residuals: {err}", file=sys.stderr)
+            return 1
     vdiff_min = min(vh - vl for row in table.values() for vh, vl in row.values())
     print(f"nl_c = {nl_c:.6f}")
     print(f"slope_uv_per_c = {slope * 1e6:.4f}")

@@ -1,0 +1,295 @@
+# abotemp datasheet
+
+abotemp is a temperature sensor for the SKY130 process, delivered as a hard analog macro. It
+puts out two voltages, VP and VN, whose difference is proportional to absolute temperature, and
+leaves the conversion to the chip's ADC. The part is untrimmed: a user reads the temperature
+through one typical transfer line, given below, and every error in this datasheet is an
+untrimmed error.
+
+## Design
+
+Four substrate PNPs (pnp_05v5_W3p40L3p40) form two branches, A (Q1 and Q2) and B (Q3 and Q4).
+Sixteen cascoded pfet current units of 0.5 uA each (tt, 27 C) feed them. At any time one unit
+goes to the low branch and the other fifteen to the high branch, so the two emitters sit at
+base-emitter voltages of a 1:15 current ratio, and their difference is n (kT/q) ln 15. With
+n = 1 this is S0 = 233.35 uV/K.
+
+A mismatched unit or PNP would turn that ratio into a fixed error, so we move it around. The
+sequencer steps the low-branch unit through all sixteen units (dynamic element matching) and
+swaps the roles of branches A and B every clock. One clock is one sub-state, and a full cycle
+of 16 units in both swap states takes 32 clocks (16 us at 2 MHz). Averaged over the cycle, the
+PNP saturation-current ratio cancels exactly and unit mismatch cancels to first order.
+
+The emitters are read by a track-and-hold selector of four transmission gates with 4 pF hold
+capacitors. It always connects VP to the branch carrying fifteen units and VN to the other.
+Each clock opens every gate for the high half of the clock (blanking), while the branches
+settle after the steering and crossbar switches move, and closes on the new pair for the low
+half. Two RC filters (420 kOhm, 20 pF, 1.12 MOhm, 10 pF, on res_high_po and cap_mim_m3_1)
+average the held voltages into VP and VN. The 62.5 kHz rotation tone is the lowest that they
+must remove.
+
+The current reference is a beta multiplier on res_high_po with a start-up circuit that watches
+it continuously and raises BOK while it runs. A driver block level-shifts the sequencer's
+controls from VDDD to VDD, moves each unit's steering switches make-before-break at least 5 ns
+after the selector has opened, and forces the power-down state by itself whenever EN is low or
+VDDD is absent. The sequencer is synthesisable SystemVerilog (rtl/abotemp_seq.sv), clocked
+through a Schmitt-trigger input.
+The PNP quad and the current array (the core) are drawn in Magic, common-centroid with
+dummies, 10054 um2 (doc/abotemp_core.png). The other blocks are simulated as schematics with
+estimated wire loads.
+
+![The drawn core](abotemp_core.png)
+
+## Pins
+
+| pin | type | domain | function |
+|---|---|---|---|
+| VDD | supply | | analog supply: reference, core, selector, filters, driver |
+| VDDD | supply | | sequencer and clock-input supply, independent of VDD |
+| VSS | ground | | common ground |
+| EN | input | VDDD levels | high enables the macro; low powers it down and resets the sequencer |
+| CLK | input | VDDD levels | 2 MHz clock, Schmitt-trigger input; gated off inside while the macro is disabled |
+| VP | analog output | VDD | averaged voltage of the branch carrying fifteen units |
+| VN | analog output | VDD | averaged voltage of the branch carrying one unit |
+| RDY | output | VDDD levels | high once the wake-up count has run out (output valid) |
+
+In the simulations RDY and the sequencer's other outputs are driven by d_cosim's bridges at the
+VDDD level, which stand in for the sequencer's output cells.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V | |
+| VDDD | 1.62 | 1.8 | 1.98 | V | any value, whatever VDD is |
+| temperature | -40 | 27 | 125 | C | |
+| clock frequency | | 2 | | MHz | 50% duty; one sub-state a clock |
+| clock source | | | | | edges of a few ns through 1 kOhm, as in every bench |
+| load on VP and on VN | | 2 | | pF | cap_mim_m3_1, the ADC's sampling capacitor |
+
+Every figure below comes from three corners. tt is typical process at 27 C and 1.8 V. ss_cold
+is slow process at -40 C and 1.62 V with resistors and capacitors high, and ff_hot is fast
+process at 125 C and 1.98 V with resistors and capacitors low. VDDD equals VDD at each corner.
+The DC temperature sweeps hold each corner's process and supply and sweep -40 to 125 C.
+
+Unless a line names another, every figure here comes from one run, the clean-clone `.ci/run` of
+commit bd80b6f on 2026-12-23 (`signoff run` on both configurations, every corner). Where a
+figure says "extracted core", the core is its extracted netlist (capacitance only) and the other
+blocks are schematics; the source column of the results table says which netlist each row
+used. Figures that are not rows of the results table are printed by the bench named beside them
+in the same run.
+
+## Transfer line
+
+The user reads temperature T (C) through the typical line
+
+    VP - VN = 64.555 mV + 238.585 uV/C x T
+
+which is the least-squares line of dc_temp at tt (extracted core, the 32 sub-states averaged at
+every 5 C from -40 to 125 C). Solved for temperature, T = (VP - VN - 64.555 mV) / 238.585 uV/C.
+
+The slope is 2.2% above S0. The kit's PNP model adds a reverse Early effect, high injection
+and recombination, which differ between the 0.25 uA and 3.75 uA device currents and do not
+cancel. Read with S0 instead of the fitted slope, (VP - VN) / S0 - 273.15 gives about 31.1 C
+at 27 C on the typical line, 4 C high, so the typical line must be used.
+
+Each corner's own fit (dc_temp and tools/nonlin.py):
+
+| corner | slope (uV/C) | n_eff | intercept at 0 C (mV) | nonlinearity (C) | reading error through the typical line (C) |
+|---|---|---|---|---|---|
+| tt | 238.583 | 1.0224 | 64.555 | 0.185 | -0.100 to +0.186 |
+| ss_cold | 238.358 | 1.0215 | 64.569 | 0.179 | -0.083 to +0.276 |
+| ff_hot | 238.901 | 1.0238 | 64.549 | 0.197 | -0.084 to +0.339 |
+
+n_eff is the fitted slope over S0. The nonlinearity is the largest residual against the
+corner's own line, over that line's slope. The reading error is T_read - T at each sweep point.
+Over the three corners and -40 to 125 C, the static reading error lies between -0.10 and
++0.34 C. The largest errors sit at the ends of the range (plots below).
+
+The running macro settles slightly below the DC average of its 32 static sub-states
+(tran.dyn_signed_c: -0.097 C at tt, -0.069 C at ss_cold, -0.066 C at ff_hot, and at tt
+-0.060 C at -40 C and -0.180 C at 125 C). The settled
+VP-VN of the tran bench (settled_mv) read through the typical line gives the reading error of
+the running macro at the five points that the transient covers:
+
+| tran run | settled VP-VN (mV) | reading error (C) |
+|---|---|---|
+| tt, 27 C | 70.9526 | -0.185 |
+| ss_cold, -40 C | 55.0613 | +0.208 |
+| ff_hot, 125 C | 94.4436 | +0.274 |
+| tt, -40 C | 55.0418 | +0.127 |
+| tt, 125 C | 94.3789 | +0.003 |
+
+Mismatch adds a spread on top. The averaged reading at 27 C, typical, over 100 seeded samples
+has a sigma of 0.012 C (row mismatch_spread), and the selector's offset outside the rotation's
+reach has a sigma of 0.064 C over 30 samples (row selector_offset). Added linearly, as the
+selector_offset row budgets them, their 3 sigma is 0.036 + 0.193 = 0.23 C. Widened by that, the
+static reading error becomes -0.33 to +0.57 C over corners and temperature, and the running
+macro's error at the five transient points -0.42 to +0.50 C. The transient has been run at those
+five points only. The selector_offset figure comes from a transient of a few microseconds, which
+leaves out the filter's slow coupling, so its mismatch part has not been measured in steady
+state.
+
+## Results
+
+Every row of the specification ("abotemp specification", part 2) and every row of the project,
+per corner. The table is the output of `python3 tools/results_table.py` on the run named above,
+with the five rows whose bench is not built yet marked "not built yet". The first seven rows
+are the binding rows; a row marked (stretch) is reported and gates nothing. The source column
+names the netlist each figure comes from.
+
+| row | figure | limit | tt | ss_cold | ff_hot | unit | source |
+|---|---|---|---|---|---|---|---|
+| nonlinearity | dc_temp.nl_c | <= 0.5 | 0.1854 | 0.1794 | 0.197 | C | extracted core |
+| mismatch_spread | dc_room.t_c | <= 0.1 (sigma of 100) | 0.01195 | - | - | C | extracted core |
+| wake_up | tran.wake_us | <= 100 | 48.96 | 56.96 | 45.45 | us | extracted core |
+| ripple | tran.ripple_c | <= 0.25 | 0.0003428 | 0.001071 | 0.0001286 | C | extracted core |
+| supply_change | dc_supply.dsupply_c | <= 0.3 | 0.0008526 | 0.0007492 | 0.00112 | C | extracted core |
+| supply_current | tran.iq_ua | <= 80 | 11.84 | - | - | uA | extracted core |
+| pd_current | pd.pd_ivdd_ua | <= 1 | 0.0007505 | 0.0006841 | 0.02267 | uA | extracted core |
+| nonlinearity_stretch | dc_temp.nl_c | <= 0.2 (stretch) | 0.1854 | 0.1794 | 0.197 | C | extracted core |
+| wake_up_stretch | tran.wake_us | <= 50 (stretch) | 48.96 | 56.96 | 45.45 | us | extracted core |
+| output_function | tran.dyn_c | <= 0.5 | 0.09688 | 0.06914 | 0.06589 | C | extracted core |
+| output_function_typical | tran.dyn_c | <= 0.5 | 0.06028, 0.1804 | - | - | C | extracted core |
+| startup | startup.settle_us | <= 12 | 4.906 | 7.145 | 5.688 | us | schematic |
+| bias_stability | bias_loop.pm_deg | >= 45 | 55.28 | 55.16 | 56.57 | deg | schematic |
+| model_agreement | model.agree_c | <= 0.2 | not built yet | not built yet | not built yet | C | - |
+| seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  | RTL |
+| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks | RTL |
+| seq_reset | seq_reset.unknown_outputs | <= 0 | not built yet | - | - |  | - |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 | not built yet | - | - | ns | - |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 | not built yet | - | - | ns | - |
+| flow_violations | flow.violations | <= 0 | not built yet | - | - |  | - |
+| vp_high | dc_temp.vdiff_min_mv | >= 40 | 55.06 | 55.08 | 55.04 | mV | extracted core |
+| dyn_error | tran.dyn_c | <= 0.1 | 0.09688 | 0.06914 | 0.06589 | C | extracted core |
+| selector_offset | hold.hold_c | <= 0.088 (sigma of 30) | 0.06443 | - | - | C | extracted core |
+| ripple_mismatch | tran_mm.ripple_c | <= 0.25 | - | - | 0.08729 | C | schematic |
+| rdy_error | tran.rdy_err_c | <= 0.5 | 0.01354 | 0.1232 | 0.02833 | C | extracted core |
+| pd_outputs | pd.pd_vout_mv | <= 1 | 0.000364 | 0.0006016 | 0.003956 | mV | extracted core |
+| supply_order | order.order_rdy_clocks | >= 194 | 207.4 | 212.4 | 207.4 | clocks | extracted core |
+| brownout_rdy | brownout.dip_rdy_clocks | >= 194 | 196.4 | - | - | clocks | extracted core |
+| brownout_error | brownout.dip_err_c | <= 0.5 | 0.003043 | - | - | C | extracted core |
+| headroom | headroom.overdrive_mv | >= 150 | - | 184.4 | - | mV | schematic |
+| drv_margin | drv.margin_ns | >= 5 | 16.14 | 16.11 | 15.12 | ns | schematic |
+| filter_attenuation | sel_filt.att62k_db | >= 24 (stretch) | 25.92 | 28.75 | 23.08 | dB | schematic |
+| filter_tau | sel_filt.tau_dom_us | <= 25 (stretch) | 21.83 | 26.15 | 18.13 | us | schematic |
+| noise | noise.noise_c | (stretch) | 0.132 | 0.1162 | 0.1525 | C | extracted core |
+| substate_spread | dc_room.t1_c | (sigma of 100) (stretch) | 0.4536 | - | - | C | extracted core |
+| core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1282 | 0.1294 | 0.1272 | C | extracted core |
+
+Figures from `clean-clone .ci/run of commit bd80b6f, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
+
+## Supply current
+
+| condition | tt | ss_cold | ff_hot | unit | source |
+|---|---|---|---|---|---|
+| VDD, running (tran.iq_ua, mean over the last four cycles) | 11.84 | 9.30 | 16.46 | uA | extracted core |
+| VDD, disabled (row pd_current) | 0.00075 | 0.00068 | 0.023 | uA | extracted core |
+| VDDD, disabled, EN low with both supplies up (pd.pd_ivddd_ua) | 0.074 | 0.058 | 0.111 | uA | extracted core |
+
+The specification's supply-current row asks for tt only, and the other two corners are given
+for reference. The VDDD current of the running sequencer has not been simulated, since the
+sequencer runs as RTL in d_cosim.
+
+## Output noise
+
+The noise bench runs an ngspice `.noise` analysis of the analog part in one static sub-state
+(unit 0 on the low branch, no swap, filters switched in) from 0.1 Hz to 100 MHz and integrates
+the noise of VP-VN. ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so this is an estimate. It leaves out the switches' sampled kT/C noise and any noise
+folded by the running sequencer.
+
+| figure | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| VP-VN noise (noise.noise_uv) | 30.8 | 27.1 | 35.6 | uV rms |
+| the same over S0 (row noise) | 0.132 | 0.116 | 0.152 | C rms |
+| part from the filters' poly resistors (noise.rnoise_uv) | 26.1 | 21.7 | 31.9 | uV rms |
+
+Most of the noise is the filters' own, set by their capacitors. An ADC that averages its samples
+over much longer than the filter's dominant time constant (21.8 us at tt, row filter_tau)
+reduces it accordingly.
+
+## Power-down, wake-up and RDY
+
+With EN low, the driver holds the power-down state whatever the sequencer does. The reference
+and its start-up are off, every selector gate and both filter bypasses are closed, EA and EB
+are pulled to VSS, and an nfet in each filter discharges VP and VN. A missing VDDD counts as
+disabled. After EN falls, VP and VN are below 1 mV within 2.9, 3.3 and 2.7 us (tt, ss_cold,
+ff_hot; pd.pd_discharge_us) and stay below 0.004 mV while disabled (row pd_outputs).
+
+The sequencer is held in reset by ENS, which the driver raises once EN is high, both supplies
+are present and the reference reports that it runs (BOK). Its clock is gated off while ENS is
+low. After ENS rises, a two-clock synchroniser releases the reset, and the wake-up count runs
+through these phases (parameters of rtl/abotemp_seq.sv):
+
+| count (clocks after release) | parameter | state | duration at 2 MHz |
+|---|---|---|---|
+| 0 to 23 | N_BIAS = 24 | bias settles, EA and EB held at VSS, every selector switch closed, filters bypassed | 12 us |
+| 24 to 47 | N_PRE = 48 | pre-charge: VP and VN both on the high branch, no blanking, filters bypassed | 12 us |
+| 48 to 103 | N_BYP = 104 | rotation and swap running with blanking, filters bypassed | 28 us |
+| 104 on | | filter resistors switched in | |
+| 192 | N_RDY = 192 | RDY rises | |
+
+RDY therefore rises 194 clocks (97 us) after ENS. Measured from EN in the tran bench, the
+reference's start adds 1.7 to 4.2 us:
+
+| figure | tt | ss_cold | ff_hot | unit | source |
+|---|---|---|---|---|---|
+| output within 0.5 C x S0 of its settled value (row wake_up) | 48.96 | 56.96 | 45.45 | us after EN | extracted core |
+| RDY rises (tran.rdy_us) | 99.70 | 101.20 | 98.70 | us after EN | extracted core |
+| the same in clocks | 199.4 | 202.4 | 197.4 | clocks after EN | extracted core |
+| output error at RDY (row rdy_error) | 0.014 | 0.123 | 0.028 | C | extracted core |
+
+The output is valid well before RDY (at 114 clocks or less). Note that at ss_cold RDY comes
+202.4 clocks after EN, 2.4 clocks beyond the 200 clocks of the specification's invariant
+counted from EN, because the reference takes longer to start there. The sequencer's own count
+is 194 clocks from its enable (row seq_rdy).
+
+A supply that rises while EN is high gives a whole wake-up count in either order. RDY rises
+207.4, 212.4 and 207.4 clocks after the second supply starts to ramp (row supply_order). A VDD
+dip to 0.9 V with EN high stops the reference, so BOK and then ENS fall and reset the sequencer.
+At tt, RDY falls 1.6 us after the dip starts and rises again 196.4 clocks after the dip ends,
+with an output error of 0.003 C at that point (rows brownout_rdy and brownout_error).
+
+## Plots
+
+The plots are made by `tclsh tools/plots.tcl RUN_DIR doc [MODEL_STUDY_FILE]` from a run's
+`build/signoff/abotemp` folder. The fit and the reading errors come from tools/nonlin.py, the
+same code that computes the nonlinearity row. The two below come from the run named above.
+
+![Averaged VP-VN and its reading error against temperature](vp_vn_temp.png)
+
+Averaged VP-VN of the 32 sub-states at each corner (dc_temp, extracted core), with each
+corner's fitted slope. The lower panel reads each point through the typical line.
+
+![Residual against each corner's best-fit line](nonlinearity.png)
+
+Residual against each corner's own least-squares line, in degrees. The largest magnitude is the
+nonlinearity row.
+
+The wake-up plot (doc/wake_up.png: VP-VN against time at tt, with the settled band of
++-0.5 C x S0 and RDY's rise) needs the waveform that the tran bench writes (tran_vdiff.txt in
+its run folder). The run named above predates that output, so the plot is not made yet.
+
+## Model studies
+
+**Not built yet.** This section is kept for the studies of the real-number model, which carries
+the records too long for the transistors: the mismatch study (the reading error over 10,000
+samples, doc/mismatch.png), the full linearity, and the ripple tone. The model_agreement row
+above will give how closely the model follows the transistors at 27 C.
+
+## Open items
+
+These items miss a stretch line or leave a question open. The seven binding rows are met at
+every corner.
+
+- Wake-up stretch (50 us) is missed at ss_cold with 57.0 us. The binding 100 us is met.
+- The filter's budget lines (stretch) are missed at the corners: 23.1 dB at 62.5 kHz at ff_hot
+  against 24 dB, and a dominant time constant of 26.2 us at ss_cold against 25 us. The ripple and
+  wake-up rows judge their effect and are met.
+- At ss_cold, halving every tolerance of the tran bench moves dyn_c from 0.069 to 0.092 C,
+  0.022 C against the specification's 0.02 C (block runs outside CI, not the run named above).
+- The selector offset is measured in a short transient (see the transfer line above).
+- RDY comes 202.4 clocks after EN at ss_cold (see the wake-up section).
+- The real-number model, the sequencer's reset test and its flow are not built, and the
+  selector, filters, reference and driver are not drawn.
