@@ -1,23 +1,14 @@
 * bias_loop: return ratio of the reference's loop, opened at the follower's gate (row bias_stability)
-* abotemp_bias_core with ENA high, loaded as in the startup bench: 16 unit replicas with drains
-* at 0.9 V, wire estimates on VBP and VBC, a gate and wire on BOK. The loop runs from the
-* follower's gate (VBDF) through VBP, the PMOS replicas, VBN and the 8x branch back to VBD.
-* Middlebrook's double injection at the break, so the loading on both sides stays and the DC
-* bias is exact (the probe source is 0 V):
-*   voltage run  Tv = -v(VBD)/v(VBDF)
-*   current run  Ti = i into VBD's side / i into VBDF's side
-*   T = (Tv Ti - 1)/(Tv + Ti + 2)
-* An intact abotemp_bias with the same load, on its own supplies, is the DC reference: the
-* opened copy must hold its unit current to 1 ppm.
-* Figures: t0_db (return ratio at 1 Hz), fc_khz (the lowest 0 dB crossing), pm_deg (the least
-* 180 + phase(T) over every 0 dB crossing; 180 when |T| stays under 0 dB), iu_ua.
 
 Vdd vdd 0 {vdd}
 Vddu vddu 0 {vdd}
 Xb vdd 0 vdd 0 vbp vbc bok vbd vbdf abotemp_bias_core
+* The loop runs from VBDF through VBP, the PMOS replicas, VBN and the 8x branch back to VBD. Middlebrook's
+* double injection at the break keeps the loading on both sides, and the 0 V probe keeps the DC bias exact.
 * the break: VBDF is driven from VBD through the probe
 Vprobe vbdf vbd DC 0 AC 1
 Iprobe 0 vbd DC 0 AC 0
+* load as in the startup bench
 * estimated wire load: about 400 um of route to and across the unit array, 0.2 fF/um
 Cwp vbp 0 80f
 Cwc vbc 0 80f
@@ -40,7 +31,7 @@ Xu13 dr vbp vbc vddu unitrep
 Xu14 dr vbp vbc vddu unitrep
 Xu15 dr vbp vbc vddu unitrep
 
-* intact twin
+* intact twin, the DC reference: the opened copy must hold its unit current to 1 ppm
 Vddr vddr 0 {vdd}
 Vddur vddur 0 {vdd}
 Xr vddr 0 vddr 0 vbpr vbcr bokr abotemp_bias
@@ -96,12 +87,12 @@ if bokv < vdd_op - 0.1
   quit 1
 end
 
-* voltage injection
+* voltage injection: Tv = -v(VBD)/v(VBDF)
 ac dec 50 1 1g
 let tv = -v(vbd)/v(vbdf)
 set vplot = $curplot
 
-* current injection
+* current injection: Ti = i into VBD's side / i into VBDF's side; T = (Tv Ti - 1)/(Tv + Ti + 2)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 50 1 1g
@@ -119,7 +110,7 @@ if abs(ph0) > 10
   quit 1
 end
 
-* every 0 dB crossing; the phase margin is the least over them
+* every 0 dB crossing: fc_khz is the lowest, pm_deg the least 180 + phase(T), 180 if |T| stays under 0 dB
 let n = length(f)
 let pm_deg = 180
 let fc_khz = -1

@@ -1,13 +1,4 @@
-* brownout: the whole macro through a VDD dip with EN high (project rows brownout_rdy, brownout_error)
-* EN rises at 5 us; the output settles by about 55 us (tran's wake_us, 49 us at tt) and is
-* averaged over four cycles (60.2 to 124.2 us); RDY rises at about 105 us; VDD dips to 0.9 V
-* from 125 to 136 us (1 us edges, 9 us at 0.9 V) with VDDD and EN held. The dip stops the
-* reference, its start-up pulls BOK low, and DRV's ENS (EN, both supplies and BOK) resets the
-* sequencer, so RDY must fall and rise again only after a whole wake-up count from the
-* reference's restart.
-*   rdy_fall_us         RDY's fall after the dip starts, from the dip's start
-*   dip_rdy_clocks      clocks from the end of the dip to RDY's second rise (a full count is 194)
-*   dip_err_c           |VP-VN at that rise - settled| / S0, settled over the four cycles before the dip
+* brownout: the whole macro through a VDD dip with EN high (rows brownout_rdy, brownout_error)
 * KLU, Gear integration, reltol 2e-3 and a charge tolerance of 1 pC: the figures
 * here are currents, thresholds and counts, and came out the same at tt with 0.1 pC and the
 * default reltol
@@ -15,6 +6,10 @@
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"
+* VDD dips to 0.9 V from 125 to 136 us (1 us edges) with VDDD and EN held, after the output has
+* settled (about 55 us, tran's wake_us 49 us at tt) and RDY has risen (about 105 us). The dip stops
+* the reference, its start-up pulls BOK low, and DRV's ENS (EN, both supplies and BOK) resets the
+* sequencer: RDY must fall, and rise again only after a whole wake-up count from the reference's restart.
 VVDD vdd 0 PWL(0 {vdd} 125u {vdd} 126u 0.9 135u 0.9 136u {vdd})
 VVDDD vddd 0 {vddd}
 VCLK clks 0 PULSE(0 {vddd} 0.2u 2n 2n 248n 500n)
@@ -37,9 +32,12 @@ meas tran t1 when v(rdy)=0.8 rise=1
 meas tran tf when v(rdy)=0.8 fall=1
 meas tran tbok when v(xdut.xana.bok)=0.8 fall=1
 meas tran t2 when v(rdy)=0.8 rise=2
+* settled over the four cycles before the dip
 meas tran dset avg d from=60.2u to=124.2u
 if (t1 > 0) & (t1 < 125u) & (tf > 125u) & (t2 > tf)
   meas tran d2 find d at=t2
+  * rdy_fall_us from the dip's start; dip_rdy_clocks from its end (a full count is 194);
+  * dip_err_c: VP-VN at the second rise against the settled value
   let rdy_fall_us = (tf - 125u)*1e6
   let dip_rdy_clocks = (t2 - 136u)/500n
   let dip_err_c = abs(d2 - dset)/0.00023335

@@ -1,14 +1,11 @@
-* noise: integrated VP-VN noise of abotemp_analog in one static sub-state (unit 0 low,
-* SWAP = 0, VP on EB, VN on EA, filters in), from .noise, 0.1 Hz to 100 MHz (stretch row).
-* Prints noise_uv (uV rms), noise_c (that over S0, in C rms) and rnoise_uv: the part of the
-* output noise that the filters' poly resistors make (their contributions summed in quadrature),
-* which shows that the kit's res_high_po makes noise in ngspice. A .noise is small-signal: the
-* switches' sampled kT/C noise of the running macro is not in it. KLU breaks .noise: sparse.
+* noise: integrated VP-VN noise of abotemp_analog in one static sub-state (stretch row)
+* sparse, since KLU breaks a noise analysis
 .option sparse
 .include $ROOT/spice/abotemp_analog.spice
 VVDD vdd 0 {vdd} ac 1
 VVDDD vddd 0 {vddd}
 VEN en 0 {vddd}
+* unit 0 low, SWAP = 0: VP on EB, VN on EA, filters in
 VLO0 lo0 0 {vddd}
 VLO1 lo1 0 0
 VLO2 lo2 0 0
@@ -38,6 +35,7 @@ XCVN vn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .nodeset v(xana.vbp)={vdd-1.3} v(xana.vbc)={vdd-1.75}
 .control
 optran 1 1 1 0 0 0
+* small-signal only: the switches' sampled kT/C noise of the running macro is not in it
 noise v(vp,vn) vvdd dec 20 0.1 100meg 1
 setplot noise2
 let noise_uv = onoise_total*1e6
@@ -46,6 +44,7 @@ echo "noise_uv = $&noise_uv"
 echo "noise_c = $&noise_c"
 setplot noise1
 * the filters' poly resistors: body and head of each res_high_po segment, in quadrature
+* rnoise_uv shows that the kit's res_high_po makes noise in ngspice
 let rsq = 0*frequency
 foreach f xfp xfn
   foreach r xr1a xr1b xr1c xr1d xr2a xr2b xr2c xr2d xr2e xr2f xr2g xr2h xr2i xr2j xr2k

@@ -1,7 +1,4 @@
-# Runs a bench deck on the schematic cells (command bench; see the README's bench table).
-# Extraction renumbers the devices inside the drawn core, so a deck that reads or alters a
-# core device by name (headroom's margins, tran_mm's unit errors) gets the schematic core
-# here, and its figures are schematic figures. Usage: tclsh benches/on_schematic.tcl DECK
+# Runs a bench deck on the schematic cells: tclsh benches/on_schematic.tcl DECK
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches spice_run.tcl]
@@ -19,6 +16,9 @@ set deck [file join $root [lindex $argv 0]]
 set dir $env(SIGNOFF_DIR)
 
 # deck: title, corner header, schematic cells, then the bench's own lines
+# Extraction renumbers the devices inside the drawn core, so a deck that reads or alters a core
+# device by name (headroom's margins, tran_mm's unit errors) gets the schematic core here, and its
+# figures are schematic figures.
 set fh [open $deck]
 set lines [split [read $fh] "\n"]
 close $fh

@@ -1,7 +1,4 @@
-// seq_rtl_tb: Verilator bench of abotemp_seq (bench `seq_rtl`).
-// Prints `failures = N` (every failed check counts one) and `rdy_clocks = N`
-// (clocks from EN_S rising to RDY). Started with random register contents
-// (+verilator+rand+reset+2, fixed seed) to show that reset defines every state.
+// seq_rtl_tb: abotemp_seq from random register contents, to show that reset defines every state
 `timescale 1ns/1ps
 module seq_rtl_tb;
   localparam int N_BIAS = 24, N_PRE = 48, N_BYP = 104, N_RDY = 192;
@@ -170,6 +167,7 @@ module seq_rtl_tb;
     // synchroniser counts from this edge on
     wake_after_drop(r2);
 
+    // figures: rdy_clocks from EN_S rising to RDY, failures one for every failed check
     $display("rdy_clocks = %0d", rdy_clocks);
     $display("failures = %0d", failures);
     $finish;

@@ -1,27 +1,14 @@
-* startup: abotemp_bias settling after enable rising, a VDD ramp from 0 and a VDD dip (row startup)
-* Three copies of the same circuit, one per event, each with its own supplies and load:
-*   (a) VDD at {vdd}, ENA rises at 2 us
-*   (b) VDD ramps from 0 in 10 us, ENA tied to VDD; timed from VDD at 90%
-*   (c) VDD dips to {vdip} for {tdip} with edges of {tedge}, ENA tied to VDD; timed from the
-*       end of the dip, VDD back at {vdd} (read from the supply, so the dip's parameters can move)
-* Load per copy: 16 separate unit replicas (mirror L = 20 + 10 um and cascode) with drains on one
-* node at 0.9 V, estimated wire load on VBP and VBC, and a gate and wire on BOK. The units
-* have their own supply, so I(VDD) of the bias excludes them.
-* Figures: settle_en_us, settle_ramp_us, settle_dip_us and their largest, settle_us; iu_ua,
-* ibias_ua; istart_na (start-up and BOK devices, running, case a) and istart_pd_na (the same in
-* power-down); ipd_na (the whole block in power-down); bok_pd_v and bok_dip_v (highest BOK in
-* power-down and over the last 5 us of the dip), bok_end_v (lowest BOK at the end of the three).
-* A figure is printed only if every measure succeeded, the final unit currents are plausible
-* (0.15..1.5 uA) and BOK is in its state; otherwise the deck says why and exits with code 1.
-* One exception: a reference that never starts (under 0.15 uA at the end of the 40 us run)
-* prints settle_us = 40, the run's length, as a lower bound (a failing figure).
-
+* startup: abotemp_bias settling after enable, a VDD ramp from 0 and a VDD dip (row startup)
 .param tr_vdd=10u
 .param vdip=0.9 tdip=10u tedge=1u tdip0=5u
 * gear: trapezoidal integration left a 2-4% false step in the unit current at breakpoints (ff_hot)
 .option method=gear
 
+* one copy of the circuit per event, each with its own supplies and load
+
 * ---- case (a): VDD at {vdd} from t=0, ENA rises at 2 us ----
+* The load is 16 separate unit replicas with drains on one node at 0.9 V, wire estimates on VBP and
+* VBC, and a gate and wire on BOK. The units have their own supply, so I(VDD) of the bias excludes them.
 Vdda vdda 0 {vdd}
 Vddua vddua 0 {vdd}
 Vena ena_a 0 pwl(0 0 2u 0 2.01u {vdd})
@@ -50,7 +37,7 @@ Xua13 dra vbp_a vbc_a vddua unitrep
 Xua14 dra vbp_a vbc_a vddua unitrep
 Xua15 dra vbp_a vbc_a vddua unitrep
 
-* ---- case (b): VDD ramps 0 -> {vdd} over 10 us, ENA tied to VDD ----
+* ---- case (b): VDD ramps 0 -> {vdd} over 10 us, ENA tied to VDD; timed from VDD at 90% ----
 Vddb vddb 0 pwl(0 0 {tr_vdd} {vdd})
 Vddub vddub 0 pwl(0 0 {tr_vdd} {vdd})
 Xbb vddb 0 vddb 0 vbp_b vbc_b bok_b abotemp_bias
@@ -79,6 +66,7 @@ Xub14 drb2 vbp_b vbc_b vddub unitrep
 Xub15 drb2 vbp_b vbc_b vddub unitrep
 
 * ---- case (c): VDD dips to {vdip} from {tdip0}, ENA tied to VDD; the units share the dip ----
+* timed from the end of the dip, read from the supply so that the dip's parameters can move
 Vddc vddc 0 pwl(0 {vdd} {tdip0} {vdd} {tdip0+tedge} {vdip} {tdip0+tedge+tdip} {vdip} {tdip0+2*tedge+tdip} {vdd})
 Vdduc vdduc 0 pwl(0 {vdd} {tdip0} {vdd} {tdip0+tedge} {vdip} {tdip0+tedge+tdip} {vdip} {tdip0+2*tedge+tdip} {vdd})
 Xbc vddc 0 vddc 0 vbp_c vbc_c bok_c abotemp_bias
@@ -123,6 +111,8 @@ tran 20n 40u 0 50n
 let iua = i(Vla)/16*1e6
 let iub = -i(Vlb)/16*1e6
 let iuc = -i(Vlc)/16*1e6
+* A figure is printed only if every measure succeeded, the final unit currents are plausible
+* (0.15..1.5 uA) and BOK is in its state; otherwise the deck says why and exits with code 1.
 let ok = 1
 * final values: mean of the last 2 us
 let fa = -1
@@ -159,6 +149,7 @@ if fc > 1.5
   echo "startup: case (c) final unit current above 1.5 uA"
   let ok = 0
 end
+* A reference that never starts prints settle_us = 40, the run's length, as a failing lower bound.
 if ok = 0
   if (fa ge 0) & (fb ge 0) & (fc ge 0) & (fa lt 1.5) & (fb lt 1.5) & (fc lt 1.5)
     echo "startup: the reference did not start within the 40 us run; settle_us is the run's length, a lower bound"
@@ -286,6 +277,10 @@ if ok = 0
   quit 1
 end
 
+* figures
+* settle_us is the largest of the three settling times; istart_na and istart_pd_na: start-up and BOK
+* devices running (case a) and in power-down; ipd_na: the whole block in power-down; bok_pd_v and
+* bok_dip_v: highest BOK in power-down and over the last 5 us of the dip; bok_end_v: lowest at the end
 let settle_en_us = (tsa - 2u)*1e6
 let settle_ramp_us = (tsb - t90)*1e6
 if settle_ramp_us < 0

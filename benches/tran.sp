@@ -1,28 +1,12 @@
-* tran: the whole macro abotemp with the sequencer in d_cosim (rows wake_up, ripple and
-* supply_current; design review R3 dyn_c, R5 wake-up figures; project rows rdy_err_c and dyn_c).
-* Measured as the specification's part 2 says: 2 MHz clock, 50% duty, 2 ns edges, through
-* 1 kOhm; EN rises at 5 us; run to 300.2 us. The window of the last four full 32-sub-state
-* cycles is the last 64 us ending at a clock edge's phase: any 128 consecutive sub-states hold
-* each sub-state four times. Settled value: mean of VP-VN over that window.
-*   wake_us     last time VP-VN lies more than 0.5 C x S0 from the settled value, less 5 us
-*   ripple_c    largest minus least VP-VN in the window, / S0
-*   iq_ua       mean current into the VDD pin in the window (analog supply only), positive
-*   rdy_us      RDY's rise, from EN
-*   rdy_err_c   |VP-VN at RDY - settled| / S0 (project row: the output is valid at RDY)
-*   vn_err_byp_mv  VN at the bypass release less the settled mean of VN (R5)
-*   dyn_c       |settled mean - DC 32-sub-state average| / S0 (R3), and dyn_signed_c with its
-*               sign. The DC average comes from a twin of the analog chain (bias, core,
-*               selector, filters) whose switch gates sit at the rails, swept through its 32
-*               static sub-states after the transient with the default sparse solver.
-* S0 = 233.35 uV/K.
+* tran: the whole macro with the sequencer in d_cosim (rows wake_up, ripple, supply_current; R3, R5)
 * KLU and Gear integration (trapezoidal integration rang on the emitter nodes), ngspice's default
 * tolerances with vntol halved, charge tolerance 0.1 pC. On an earlier netlist dyn_signed_c at tt
-* was -0.094 C here and -0.081 C with every tolerance halved (the design review's dyn_c
-* convergence table)
+* was -0.094 C here and -0.081 C with every tolerance halved (design review, dyn_c convergence).
 .option klu method=gear chgtol=1e-13 vntol=5e-7
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"
+* 2 MHz clock with 2 ns edges through 1 kOhm, EN at 5 us
 VVDD vdd 0 {vdd}
 VVDDD vddd 0 {vddd}
 VCLK clks 0 PULSE(0 {vddd} 0.2u 2n 2n 248n 500n)
@@ -41,6 +25,8 @@ tran 5n 300.2u 0 20n
 set tranp = $curplot
 let ten = 5e-6
 let d = v(vp) - v(vn)
+* The last four full 32-sub-state cycles are the last 64 us, ending at a clock edge's phase: any 128
+* consecutive sub-states hold each sub-state four times. The settled value is the mean over them.
 meas tran dset avg d from=236.2u to=300.2u
 meas tran dmax max d from=236.2u to=300.2u
 meas tran dmin min d from=236.2u to=300.2u
@@ -50,14 +36,18 @@ meas tran trdy when v(rdy)=0.8 rise=1
 meas tran tbyp when v(xdut.byp)=0.8 fall=1
 meas tran vnbyp find v(vn) at=tbyp
 meas tran drdy find d at=trdy
+* wake_us: the last time VP-VN lies more than 0.5 C x S0 from the settled value, from EN (S0 = 233.35 uV/K)
 let band = 0.5*0.00023335
 let outside = abs(d - dset) gt band
 let tout = time*outside
 let tlast = vecmax(tout)
 let wake_us = (tlast - ten)*1e6
+* ripple_c: largest minus least VP-VN in the window; iq_ua: mean current into the VDD pin, positive
 let ripple_c = (dmax - dmin)/0.00023335
 let iq_ua = abs(ivdd)*1e6
 let rdy_us = (trdy - ten)*1e6
+* rdy_err_c: VP-VN at RDY against the settled value (the output is valid at RDY); vn_err_byp_mv: VN at
+* the bypass release less its settled mean (R5)
 let rdy_err_c = abs(drdy - dset)/0.00023335
 let vn_err_byp_mv = (vnbyp - vnset)*1e3
 let dset_mv = dset*1e3
@@ -69,9 +59,10 @@ echo "rdy_us = $&rdy_us"
 echo "rdy_err_c = $&rdy_err_c"
 echo "vn_err_byp_mv = $&vn_err_byp_mv"
 wrdata tran_vdiff.txt d
-* DC 32-sub-state average of the twin, same corner, as a circuit of its own (benches/tran_twin.cir
-* after this run's corner header): the default sparse solver (KLU has solved these sub-states up
-* to 0.63 mV wrong) and the DC benches' tolerances
+* dyn_c (R3): the settled mean against the DC average of the 32 static sub-states, dyn_signed_c with its sign
+* The DC average comes from tran_twin.cir after this run's corner header, a circuit of its own, with the
+* default sparse solver (KLU has solved these sub-states up to 0.63 mV wrong) and the DC benches'
+* tolerances.
 shell 'sed -n "1,/^.include cells.spice/p" run.sp > twin.cir'
 shell 'cat $ROOT/benches/tran_twin.cir >> twin.cir'
 shell 'echo .end >> twin.cir'

@@ -1,8 +1,4 @@
-* tran_twin: the DC twin of the tran bench's analog chain (bias, core, selector, filters), gates at
-* the rails from B sources; no .end, so that a deck can include it (dc_room does). tran.sp appends
-* it to its own corner header and sources it after the transient: in a circuit with the
-* sequencer's event-driven instances ngspice's DC sweep settles the twin into a false state, and
-* the twin alone solves cleanly.
+* tran_twin: DC twin of tran's analog chain, gates at the rails from B sources (no .end: decks include it)
 * VTKK selects the sub-state k = 2 r + s (unit r on the low branch, SWAP = s), as in the DC benches
 VTVDD tvdd 0 {vdd}
 VTENA tena 0 {vdd}
@@ -56,6 +52,10 @@ BTSNBB tsnbb 0 V = v(tvdd)*(1 - (v(tkk) - 2*floor(v(tkk)/2 + 0.25)))
 VTPD tpd 0 0
 VTBYP tbyp 0 0
 VTBYPB tbypb 0 {vdd}
+* bias, core, selector and filters with the 2 pF loads
+* tran sources this after its transient as a circuit of its own: with the sequencer's event-driven
+* instances in the circuit, ngspice's DC sweep settled the twin into a false state, and the twin alone
+* solves cleanly.
 XTB tvdd 0 tena tenab tvbp tvbc tbok abotemp_bias
 XTC tvdd 0 tvbp tvbc tgl0 tgl1 tgl2 tgl3 tgl4 tgl5 tgl6 tgl7 tgl8 tgl9 tgl10 tgl11 tgl12 tgl13 tgl14 tgl15 tgh0 tgh1 tgh2 tgh3 tgh4 tgh5 tgh6 tgh7 tgh8 tgh9 tgh10 tgh11 tgh12 tgh13 tgh14 tgh15 tgla tglb tgha tghb tea teb abotemp_core
 XTS tvdd 0 tea teb txp txn tspa tspab tspb tspbb tsna tsnab tsnb tsnbb tpd abotemp_sel

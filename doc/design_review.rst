@@ -2,8 +2,8 @@ abotemp design review table
 ===========================
 
 Each finding of the design reviews ("abotemp design review of the plan": R1 to R8 on the plan,
-the second review of the plan's cases 1 and 2, L1 to L5 on the first landing, N4 and N5 on the
-new rows) and each finding of our own runs, with the test or run that covers it and its state.
+the second review of the plan's cases 1 and 2, L1 to L5 on the first landing, N2, N4 and N5 on
+the new rows) and each finding of our own runs, with the test or run that covers it and its state.
 Unless a row names another run, figures come from the clean-clone CI run of commit dc14e24
 (``.ci/run`` with an empty HOME, 2026-12-23: ``signoff run`` on both configurations, every
 corner), given as tt / ss_cold / ff_hot, with the core extracted (capacitance only) and the
@@ -158,6 +158,49 @@ the hold bench run longer outside CI.
      - Gear integration in every whole-macro bench
      - hold bench block runs
      - done
+   * - N2
+     - a circuit fault that moves a model figure cannot be caught by model_agreement, since the
+       model takes its parameters from the faulty block
+     - serious
+     - project row unit_current (0.35 to 0.75 uA) on the model bench's block run; planted fault
+       bias_r1_wide (R1 placed as the 0.69 um wide res_high_po)
+     - ``model`` iu_ua; fault bias_r1_wide
+     - met: 0.498 / 0.452 / 0.569 uA (block runs, 27 C); with the fault 1.32 / 1.15 / 1.59 uA while
+       agree_c stays 0.002 / 0.021 / 0.001 C
+   * - M1
+     - the model's unit currents, taken as the drop in the core's supply current with one unit
+       switched off, read unit 0 0.2% low at ff_hot and agree_c 0.097 C: with both switches open
+       the unit's drain rises to VDD and its two lvt switches leak about 56 nA
+     - minor
+     - each unit's current is read from its own mirror device in the 32 sub-states of tran's DC
+       twin, on the high and on the low branch
+     - ``model`` agree_c
+     - met: 0.0009 / 0.0008 / 0.0017 C (block runs)
+   * - S1
+     - with EN_S low from power-up the sequencer's registers stayed unknown in Icarus (no reset
+       edge, and the synchroniser's clock is gated), and 23 of 24 outputs went x when EN_S rose;
+       the Verilator bench had hidden it with a 2 ns EN_S pulse
+     - serious
+     - the synchroniser runs on the free clock, so its flops see edges while EN_S holds them;
+       the pulse is gone from the Verilator bench
+     - ``seq_reset`` (locked row), fault seq_no_reset
+     - met: 0 unknown outputs, RDY 194 clocks after EN_S
+   * - S2
+     - the Yosys front ends rejected the count's reset written as one condition of EN_S and the
+       synchroniser
+     - minor
+     - the asynchronous and the synchronous reset as two branches
+     - ``flow``
+     - met: setup 4.443 ns, hold 0.171 ns, 0 violations (block run)
+   * - S3
+     - RDY rises 202.4 clocks after EN at ss_cold (101.2 us, tran), over the specification's
+       at most 200 clocks after enable: the count is 194 clocks from ENS, which waits for the
+       reference to start
+     - serious
+     - none yet: a shorter count must come with the rows that hold a whole count
+       (supply_order, brownout_rdy); listed in signoff/pending
+     - project row rdy_time (``tran`` rdy_us, 100 us)
+     - open
 
 dyn_c convergence
 -----------------

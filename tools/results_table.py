@@ -12,8 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 # benches that run the schematic cells on purpose (benches/on_schematic.tcl), hold no core, or no netlist
-SOURCE = {"headroom": "schematic", "tran_mm": "schematic", "seq_rtl": "RTL", "drv": "schematic",
-          "sel_filt": "schematic", "startup": "schematic", "bias_loop": "schematic"}
+SOURCE = {"headroom": "schematic", "tran_mm": "schematic", "seq_rtl": "RTL and model", "drv": "schematic",
+          "sel_filt": "schematic", "startup": "schematic", "bias_loop": "schematic",
+          "seq_reset": "RTL", "flow": "routed layout", "model": "model, block runs on the extracted core"}
 
 
 def rows_of(config):

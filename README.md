@@ -11,9 +11,11 @@ VP and VN; no trim exists. Requirement: "abotemp specification" (0.5 C nonlinear
 1 uA disabled).
 
 **State: every block at transistor level, the core drawn, extracted and simulated in every
-bench; the real-number model, the sequencer's flow and the datasheet are not built yet, so
-nothing is signed off.** Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
-the open items stand in `signoff/pending`, which CI prints.
+bench; the real-number model, the sequencer's reset test and flow, and the datasheet
+([doc/datasheet.md](doc/datasheet.md)) are built. Nothing is signed off:** RDY comes 202.4 clocks
+after EN at ss_cold against the specification's 200, and stretch lines and other open items stand
+in `signoff/pending`, which CI prints. Only a `signoff run` whose last line is `SIGNOFF PASS` is
+signed off.
 
 ```
  EN ─────┬──────────────────────────────────────┐         VDDD domain │ VDD domain
@@ -37,6 +39,26 @@ within 0.19 C (tt), 0.28 C (ss_cold) and 0.34 C (ff_hot) over -40..125 C (dc_tem
 read_err_c, extracted core, in the clean-clone run named under Results); converted with S0
 instead, the reading is about 4 C high at 27 C (computed from the typical line). dc_temp prints the slope, n_eff and the reading
 error at every corner.
+
+## The real-number model
+
+`model/abotemp_model.sv` describes the analog chain by its equations. Each branch's two PNPs
+follow VEB = n Vt ln(IE/IS), with IS and n fitted per device to a block run at the two currents a
+device carries in the macro (0.25 and 3.75 uA at tt), so the kit's reverse Early, high-injection
+and beta effects at those currents are lumped into n (1.0133 at 27 C). Sixteen unit currents,
+each read from its own mirror device in the 32 static sub-states of tran's DC twin, feed the
+branches that the sequencer's LO and SWAP name. The selector tracks and holds as SEL says, and
+each output is the filter's two-pole RC ladder, bypassed while BYP is high (R1 and R2 from a
+block run of the filter at the corner, the capacitors at their design values). The model bench
+(`benches/model.tcl`) makes those block runs at each corner and 27 C, writes the parameter file,
+runs the model under the sequencer in Icarus for 300 us, and compares the model's settled VP-VN
+with the transistors' 32-sub-state average (row model_agreement, in the results table). The
+sequencer's Verilator bench drives the model on its nominal tt parameters (`model/params_tt.txt`)
+and checks that the model's output stays within 0.5 C of its settled value once RDY is high.
+
+The long studies run outside CI (`make model_studies`, MODEL_STUDIES_RUN):
+
+MODEL_STUDIES_TABLE
 
 ## Results
 
@@ -86,10 +108,8 @@ says which netlist each figure comes from.
 
 Figures from `clean-clone .ci/run of commit dc14e24, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
 
-The planted faults (ls_stuck, no_startup and seq_swap_stuck in the macro's configuration,
-core_dummy_on_ea in the core's) were each caught in the same run. The locked rows of the next
-steps (model_agreement, seq_reset and the flow rows) have no bench yet and stand in
-`signoff/pending`.
+The planted faults (ls_stuck, no_startup, bias_r1_wide, seq_swap_stuck and seq_no_reset in the
+macro's configuration, core_dummy_on_ea in the core's) were each caught in the same run.
 
 ## Using it
 
@@ -99,11 +119,15 @@ Two commands do all set-up on a machine with the tools below:
     make test     # the core's layout, pytest, the sequencer's Verilator bench, and signoff run
                   # on signoff/abotemp.toml and signoff/abotemp_core.toml
 
+Outside CI, `make model_studies` runs the model's long studies and `make plots` draws the
+datasheet's plots from the last `signoff run`.
+
 Tools the project needs (not installed by it): **signoff** (the project's sign-off command,
 `signoff help`; the last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
-off), ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator 5, Magic and KLayout, tclsh, the
+off), ngspice 45 with XSPICE d_cosim and `vlnggen`, Verilator 5, Icarus Verilog 13, Yosys and
+OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, Magic and KLayout, tclsh, the
 SKY130 kit under `$PDK_ROOT`, GNU make, g++ and Python 3 (pytest is installed into `build/venv`
-by `make`). `.ci/run` is the CI: it installs the Debian packages it calls, runs `make test`,
+by `make`), and gnuplot (Debian package gnuplot-nox) for `make plots` only. `.ci/run` is the CI: it installs the Debian packages it calls, runs `make test`,
 prints `signoff/pending` and the run's CPU time.
 
 | path | what |
@@ -111,11 +135,14 @@ prints `signoff/pending` and the run's CPU time.
 | `spice/` | one block a file: abotemp_bias (beta multiplier, watching start-up, BOK), abotemp_unit, abotemp_core, abotemp_sel, abotemp_filt, abotemp_ls, abotemp_drv (generated by `tools/gen_drv.py`), abotemp_clkin; the levels abotemp_analog and abotemp |
 | `layout/` | `abotemp_core.tcl`, the Magic script that draws the core from the kit's device generators (`make layout` builds build/layout/abotemp_core.gds); `abotemp_core_png.py` draws `doc/abotemp_core.png` (`make layout_png`) |
 | `rtl/` | abotemp_seq.sv (sequencer), abotemp_seq_cosim.v (one input and one output vector for `ngspice vlnggen`; `make cosim`) |
-| `benches/` | plain ngspice decks, one job each: dc_temp, dc_room, dc_supply, headroom (generated by `tools/gen_dc.py`), tran with its DC twin tran_twin.cir (which dc_room sweeps too), tran_mm (generated by `tools/gen_tran_mm.py`), hold (generated by `tools/gen_hold.py`), pd, order, brownout, startup, bias_loop, drv (generated by `tools/gen_drv_bench.py`), core_dc, sel_filt, noise; `on_schematic.tcl` runs headroom and tran_mm on the schematic cells, since extraction renumbers the core's devices they read; seq_rtl.sh and seq_rtl_tb.sv are the sequencer's Verilator bench |
-| `tools/nonlin.py` | the nonlinearity and transfer-line measurement (post script of dc_temp and core_dc); tests in `tests/` |
+| `model/` | abotemp_model.sv, the real-number model; abotemp_study.sv, its static mismatch and linearity studies; params_tt.txt, its nominal parameters for the sequencer's testbench (generated by `make model_params`) |
+| `flow/` | the sequencer through the stock OpenROAD flow on sky130hd: config.mk, abotemp_seq.sdc and flow.tcl, which runs the flow and times the routed design at the slow and fast corners (bench flow) |
+| `benches/` | plain ngspice decks, one job each: dc_temp, dc_room, dc_supply, headroom (generated by `tools/gen_dc.py`), tran with its DC twin tran_twin.cir (which dc_room sweeps too), tran_mm (generated by `tools/gen_tran_mm.py`), hold (generated by `tools/gen_hold.py`), pd, order, brownout, startup, bias_loop, drv (generated by `tools/gen_drv_bench.py`), core_dc, sel_filt, noise; `on_schematic.tcl` runs headroom and tran_mm on the schematic cells, since extraction renumbers the core's devices they read; seq_rtl.sh and seq_rtl_tb.sv are the sequencer's Verilator bench around the model, seq_reset.tcl and seq_reset_tb.sv its Icarus reset test; model.tcl and model_tb.sv the model bench; spice_run.tcl the ngspice call of the command benches |
+| `tools/nonlin.py` | the nonlinearity and transfer-line measurement (post script of dc_temp and core_dc, and of the model's linearity study); tests in `tests/` |
+| `tools/` | also model_study.tcl (the model's long studies), plots.tcl (the datasheet's plots) and results_table.py (the results table above) |
 | `tests/` | pytest cases; `faults/` the deliberate test bugs that signoff applies to a copy; `cases/crossings.toml`, the crossing corners for `make crossings` |
 | `signoff/` | `abotemp.toml` (cells, benches, project rows, faults), the locked `abotemp.limits.toml`, `abotemp_core.toml` (the drawn core alone, kind analog), and `pending` |
-| `doc/` | `design_review.rst` (each review finding, its test and state), `failures.md`, the core's picture |
+| `doc/` | `datasheet.md`, `design_review.rst` (each review finding, its test and state), `failures.md`, the plots and the core's picture |
 
 ## Architecture
 
@@ -142,6 +169,8 @@ these departures:
 9. **The whole-macro benches use KLU and Gear integration;** tran runs at ngspice's default
    tolerances with vntol halved, where halving every tolerance moves its dyn_c by 0.012 C at tt
    (the design review table, "dyn_c convergence").
+10. **The sequencer's reset synchroniser runs on the free clock**, so that its flops see clock
+   edges while ENS holds them in reset; the rest of the sequencer runs on the gated clock.
 
 Wake-up counts (parameters of `rtl/abotemp_seq.sv`): bias wait 24 clocks with PD on EA and EB and
 every selector switch closed, pre-charge to 48 with both outputs on the high branch and the

@@ -218,3 +218,46 @@ Each entry: symptom, cause, fix. Newest last within each block.
   at mid-rail and 300 Newton steps removed every fallback at -40 and 27 C (20 and 28 s for 32
   points against 77 and 35 s), but at 125 C the same sweep took 2119 iterations against 1243,
   and the whole dc_temp at tt ran longer than before. Reverted.
+
+## Real-number model
+
+- **Icarus rejected the first model.** Functions with output arguments, a `case` on a string,
+  `getc` and a method called on a method's result do not elaborate in Icarus 13. Fix: values
+  returned by functions, the filter step as a task, string keys compared with `==`, and string
+  indexing for single characters. The same source builds in Verilator.
+- **agree_c 0.097 C at ff_hot, with unit 0 reading 0.2% low.** The unit currents were the drop
+  in the core's supply current with one unit switched off. With both of its switches open the
+  unit's drain rises to VDD, and its two lvt switches, then at VSG near 0 with 1.3 V across,
+  leak about 56 nA at ff, so an "off" unit still drew a tenth of its current. Fix: each unit's
+  current is read from its own mirror device in the 32 sub-states of tran's DC twin (the
+  extracted core keeps the units' net names). agree_c 0.0009 / 0.0008 / 0.0017 C.
+- **The model took 5.5 s for one 300 us run in Icarus.** The two branches' diode equations were
+  solved by Newton every 5 ns. Fix: they are solved only when the sub-state changes; 0.7 s.
+
+## Sequencer (abotemp_seq)
+
+- **RDY never rose in the Icarus reset test, and 23 of 24 outputs went x when EN_S rose.** The
+  two synchroniser flops sat on the gated clock, with an asynchronous reset from EN_S low. With
+  EN_S low from power-up a simulator gives them neither a reset edge nor a clock edge, so they
+  stayed x, the count's synchronous reset saw x and never fired, and count, rot and swap_q
+  stayed x. The Verilator bench had hidden it with a 2 ns EN_S pulse at the start. Fix: the
+  synchroniser runs on the free-running clock, so its flops see clock edges while EN_S holds
+  them in reset. Release lands on the same edge as the gated clock's first edge (seq_reset 0
+  unknown outputs, seq_rtl 0 failures, 194 clocks).
+- **Synthesis stopped at elaboration.** The count's reset `!en_s || !rst_n` under `negedge en_s`
+  could not be matched to the event list by either Yosys front end. Fix: `if (!en_s)` for the
+  asynchronous reset, then `else if (!rst_n)`.
+
+## Sequencer flow
+
+- **Detailed routing stuck at 10 met3 spacing violations.** The met3 pins at the die edge
+  touched the via stacks of a met4 VDD stripe on the core's edge. Fix: CORE_MARGIN = 4.
+- **Setup -0.238 ns at the slow corner with a 5 ns output window.** The clock insertion delay of
+  2.3 ns at ss -40 C used up the window. Fix: a 10 ns window, which the driver allows (drv bench:
+  about 15 ns from the selector's opening to the first steering move, against the drv_margin
+  row's 5 ns).
+- **LO was timed against the next rising edge with 251 ns of slack.** `set_output_delay -min`
+  without `-add_delay` had removed the falling edge's `-max` delay. Fix: `-add_delay` on every
+  later output delay.
+- **Slacks printed as 0.000.** `sta::worst_slack_cmd` returns seconds. Fix: converted with
+  `sta::time_sta_ui`.
