@@ -4,7 +4,7 @@ abotemp design review table
 Each finding of the design reviews ("abotemp design review of the plan": R1 to R8 on the plan,
 the second review of the plan's cases 1 and 2, L1 to L5 on the first landing, N2, N4 and N5 on
 the new rows) and each finding of our own runs, with the test or run that covers it and its state.
-Unless a row names another run, figures come from the clean-clone CI run of commit dc14e24
+Unless a row names another run, figures come from the clean-clone CI run of commit 8d02f27
 (``.ci/run`` with an empty HOME, 2026-12-23: ``signoff run`` on both configurations, every
 corner), given as tt / ss_cold / ff_hot, with the core extracted (capacitance only) and the
 other blocks as schematics. "Block runs" are ``signoff sim`` of one bench at one corner, or
@@ -176,7 +176,7 @@ the hold bench run longer outside CI.
        twin, on the high and on the low branch
      - ``model`` agree_c
      - met: 0.0009 / 0.0008 / 0.0017 C (block runs)
-   * - S1
+   * - Q1
      - with EN_S low from power-up the sequencer's registers stayed unknown in Icarus (no reset
        edge, and the synchroniser's clock is gated), and 23 of 24 outputs went x when EN_S rose;
        the Verilator bench had hidden it with a 2 ns EN_S pulse
@@ -185,14 +185,14 @@ the hold bench run longer outside CI.
        the pulse is gone from the Verilator bench
      - ``seq_reset`` (locked row), fault seq_no_reset
      - met: 0 unknown outputs, RDY 194 clocks after EN_S
-   * - S2
+   * - Q2
      - the Yosys front ends rejected the count's reset written as one condition of EN_S and the
        synchroniser
      - minor
      - the asynchronous and the synchronous reset as two branches
      - ``flow``
      - met: setup 4.443 ns, hold 0.171 ns, 0 violations (block run)
-   * - S3
+   * - Q3
      - RDY rises 202.4 clocks after EN at ss_cold (101.2 us, tran), over the specification's
        at most 200 clocks after enable: the count is 194 clocks from ENS, which waits for the
        reference to start
@@ -308,11 +308,13 @@ sequencer ran inside pd, a whole-macro transient. tran ran once at the two passi
 CI time
 -------
 
-The clean-clone run named in the README (commit dc14e24, nothing else running on the machine):
-132.8 core-minutes of user time and 0.9 of system time, 36.6 minutes with four simulations at
-once. From its runs' start and end times: tran 68 (five runs of 12 to 15 minutes), dc_temp 21,
-order 12, hold 7, pd 7, tran_mm 5, brownout 4, dc_supply 2.5, drv 2, dc_room 1.3, the faults
-and the core's configuration about 3.
+The clean-clone run named in the README (commit 8d02f27, nothing else running on the machine):
+135.8 core-minutes of user time and 1.1 of system time, about 36 minutes with four simulations
+at once. It adds to the run of commit dc14e24 (132.8 core-minutes: tran 68 in five runs of 12 to
+15 minutes, dc_temp 21, order 12, hold 7, pd 7, tran_mm 5, brownout 4, dc_supply 2.5, drv 2,
+dc_room 1.3, the faults and the core's configuration about 3) the flow (about 1.3
+core-minutes in a block run), the model bench (about 4 s a corner), the reset test and the two
+new faults, whose own runs are short.
 
 The clean-clone run of the previous landing took 247.6 core-minutes; tran's five runs were
 then at 0.7 of every default tolerance. Then tran moved to the second row of the convergence

@@ -245,7 +245,7 @@ set yrange \[*:*\]
 set arrow 1 from $ten, graph 0 to $ten, graph 1 nohead dt 3 lc rgb '#808080'
 set label 1 'EN' at $ten, graph 0.9 offset 0.5,0
 set arrow 2 from $t_rdy, graph 0 to $t_rdy, graph 1 nohead dt 2 lc rgb '#009e73'
-set label 2 sprintf('RDY %.1f us', $t_rdy) at $t_rdy, graph 0.15 offset 0.5,0 textcolor rgb '#009e73'
+set label 2 sprintf('RDY %.1f us after EN', $rdy) at $t_rdy, graph 0.15 offset 0.5,0 textcolor rgb '#009e73'
 unset key
 plot '$wave' using (\$1*1e6):(\$2*1e3) with lines lc rgb '#000000' notitle
 set title ''

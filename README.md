@@ -56,9 +56,17 @@ with the transistors' 32-sub-state average (row model_agreement, in the results 
 sequencer's Verilator bench drives the model on its nominal tt parameters (`model/params_tt.txt`)
 and checks that the model's output stays within 0.5 C of its settled value once RDY is high.
 
-The long studies run outside CI (`make model_studies`, MODEL_STUDIES_RUN):
+The long studies run outside CI (`make model_studies`, run at commit 4b75859, whose model, benches and RTL are those of 8d02f27):
 
-MODEL_STUDIES_TABLE
+| study | how | model | transistors, for comparison |
+|---|---|---|---|
+| mismatch | 10,000 samples at tt, 27 C: units 0.347% sigma, PNP saturation current 0.282%, ideality 5.9e-5 (the kit's own mismatch model, through 20 seeded samples of the model bench), selector offset 0.064 C (row selector_offset) | reading sigma 0.0647 C, 3 sigma 0.194 C, worst 0.252 C | dc_room 3 sigma 0.036 C without the selector; with the selector_offset row's 3 sigma added, 0.23 C |
+| linearity | the 32 sub-states at every degree from -40 to 125 C, read by tools/nonlin.py | nl 0.206 / 0.204 / 0.217 C, n_eff 1.0224 / 1.0213 / 1.0237 | dc_temp in 5 C steps: nl 0.185 / 0.179 / 0.197 C, n_eff 1.0224 / 1.0215 / 1.0238 |
+| ripple tone | 100 transients at ff_hot parameters, 27 C, random unit errors of the kit's spread | mean 0.026 C, worst 0.059 C | tran_mm at ff_hot with a 3-sigma pattern at the 0.4% budget: 0.087 C (schematic) |
+
+No study failed. The model's nonlinearity lies above the 0.2 C stretch line at every corner while
+dc_temp's lies under it: the model's ideality is a quadratic through three temperatures and is
+read at every degree, where dc_temp reads every 5 C. Neither is a row; the binding 0.5 C holds.
 
 ## Results
 
@@ -82,13 +90,13 @@ says which netlist each figure comes from.
 | output_function_typical | tran.dyn_c | <= 0.5 | 0.06028, 0.1804 | - | - | C | extracted core |
 | startup | startup.settle_us | <= 12 | 4.906 | 7.145 | 5.688 | us | schematic |
 | bias_stability | bias_loop.pm_deg | >= 45 | 55.28 | 55.16 | 56.57 | deg | schematic |
-| model_agreement | model.agree_c | <= 0.2 | no value | no value | no value | C | extracted core |
-| seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  | RTL |
-| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks | RTL |
-| seq_reset | seq_reset.unknown_outputs | <= 0 | no value | - | - |  | extracted core |
-| flow_setup_slack | flow.setup_slack_ns | >= 0 | no value | - | - | ns | extracted core |
-| flow_hold_slack | flow.hold_slack_ns | >= 0 | no value | - | - | ns | extracted core |
-| flow_violations | flow.violations | <= 0 | no value | - | - |  | extracted core |
+| model_agreement | model.agree_c | <= 0.2 | 0.0009 | 0.0008 | 0.0017 | C | model, block runs on the extracted core |
+| seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  | RTL and model |
+| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks | RTL and model |
+| seq_reset | seq_reset.unknown_outputs | <= 0 | 0 | - | - |  | RTL |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 | 4.443 | - | - | ns | routed layout |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 | 0.171 | - | - | ns | routed layout |
+| flow_violations | flow.violations | <= 0 | 0 | - | - |  | routed layout |
 | vp_high | dc_temp.vdiff_min_mv | >= 40 | 55.06 | 55.08 | 55.04 | mV | extracted core |
 | dyn_error | tran.dyn_c | <= 0.1 | 0.09688 | 0.06914 | 0.06589 | C | extracted core |
 | selector_offset | hold.hold_c | <= 0.088 (sigma of 30) | 0.06443 | - | - | C | extracted core |
@@ -104,9 +112,11 @@ says which netlist each figure comes from.
 | filter_tau | sel_filt.tau_dom_us | <= 25 (stretch) | 21.83 | 26.15 | 18.13 | us | schematic |
 | noise | noise.noise_c | (stretch) | 0.132 | 0.1162 | 0.1525 | C | extracted core |
 | substate_spread | dc_room.t1_c | (sigma of 100) (stretch) | 0.4536 | - | - | C | extracted core |
+| unit_current | model.iu_ua | >= 0.35 <= 0.75 | 0.4977 | 0.4515 | 0.569 | uA | model, block runs on the extracted core |
+| rdy_time | tran.rdy_us | <= 100 | 99.7 | 101.2 | 98.7 | us | extracted core |
 | core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1282 | 0.1294 | 0.1272 | C | extracted core |
 
-Figures from `clean-clone .ci/run of commit dc14e24, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
+Figures from `clean-clone .ci/run of commit 8d02f27, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
 
 The planted faults (ls_stuck, no_startup, bias_r1_wide, seq_swap_stuck and seq_no_reset in the
 macro's configuration, core_dummy_on_ea in the core's) were each caught in the same run.

@@ -73,7 +73,7 @@ process at 125 C and 1.98 V with resistors and capacitors low. VDDD equals VDD a
 The DC temperature sweeps hold each corner's process and supply and sweep -40 to 125 C.
 
 Unless a line names another, every figure here comes from one run, the clean-clone `.ci/run` of
-commit bd80b6f on 2026-12-23 (`signoff run` on both configurations, every corner). Where a
+commit 8d02f27 on 2026-12-23 (`signoff run` on both configurations, every corner). Where a
 figure says "extracted core", the core is its extracted netlist (capacitance only) and the other
 blocks are schematics; the source column of the results table says which netlist each row
 used. Figures that are not rows of the results table are printed by the bench named beside them
@@ -133,8 +133,8 @@ state.
 ## Results
 
 Every row of the specification ("abotemp specification", part 2) and every row of the project,
-per corner. The table is the output of `python3 tools/results_table.py` on the run named above,
-with the five rows whose bench is not built yet marked "not built yet". The first seven rows
+per corner. The table is the output of `python3 tools/results_table.py` on the run named above.
+The first seven rows
 are the binding rows; a row marked (stretch) is reported and gates nothing. The source column
 names the netlist each figure comes from.
 
@@ -153,13 +153,13 @@ names the netlist each figure comes from.
 | output_function_typical | tran.dyn_c | <= 0.5 | 0.06028, 0.1804 | - | - | C | extracted core |
 | startup | startup.settle_us | <= 12 | 4.906 | 7.145 | 5.688 | us | schematic |
 | bias_stability | bias_loop.pm_deg | >= 45 | 55.28 | 55.16 | 56.57 | deg | schematic |
-| model_agreement | model.agree_c | <= 0.2 | not built yet | not built yet | not built yet | C | - |
-| seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  | RTL |
-| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks | RTL |
-| seq_reset | seq_reset.unknown_outputs | <= 0 | not built yet | - | - |  | - |
-| flow_setup_slack | flow.setup_slack_ns | >= 0 | not built yet | - | - | ns | - |
-| flow_hold_slack | flow.hold_slack_ns | >= 0 | not built yet | - | - | ns | - |
-| flow_violations | flow.violations | <= 0 | not built yet | - | - |  | - |
+| model_agreement | model.agree_c | <= 0.2 | 0.0009 | 0.0008 | 0.0017 | C | model, block runs on the extracted core |
+| seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  | RTL and model |
+| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks | RTL and model |
+| seq_reset | seq_reset.unknown_outputs | <= 0 | 0 | - | - |  | RTL |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 | 4.443 | - | - | ns | routed layout |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 | 0.171 | - | - | ns | routed layout |
+| flow_violations | flow.violations | <= 0 | 0 | - | - |  | routed layout |
 | vp_high | dc_temp.vdiff_min_mv | >= 40 | 55.06 | 55.08 | 55.04 | mV | extracted core |
 | dyn_error | tran.dyn_c | <= 0.1 | 0.09688 | 0.06914 | 0.06589 | C | extracted core |
 | selector_offset | hold.hold_c | <= 0.088 (sigma of 30) | 0.06443 | - | - | C | extracted core |
@@ -175,9 +175,11 @@ names the netlist each figure comes from.
 | filter_tau | sel_filt.tau_dom_us | <= 25 (stretch) | 21.83 | 26.15 | 18.13 | us | schematic |
 | noise | noise.noise_c | (stretch) | 0.132 | 0.1162 | 0.1525 | C | extracted core |
 | substate_spread | dc_room.t1_c | (sigma of 100) (stretch) | 0.4536 | - | - | C | extracted core |
+| unit_current | model.iu_ua | >= 0.35 <= 0.75 | 0.4977 | 0.4515 | 0.569 | uA | model, block runs on the extracted core |
+| rdy_time | tran.rdy_us | <= 100 | 99.7 | 101.2 | 98.7 | us | extracted core |
 | core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1282 | 0.1294 | 0.1272 | C | extracted core |
 
-Figures from `clean-clone .ci/run of commit bd80b6f, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
+Figures from `clean-clone .ci/run of commit 8d02f27, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
 
 ## Supply current
 
@@ -243,7 +245,8 @@ reference's start adds 1.7 to 4.2 us:
 The output is valid well before RDY (at 114 clocks or less). Note that at ss_cold RDY comes
 202.4 clocks after EN, 2.4 clocks beyond the 200 clocks of the specification's invariant
 counted from EN, because the reference takes longer to start there. The sequencer's own count
-is 194 clocks from its enable (row seq_rdy).
+is 194 clocks from its enable (row seq_rdy). The project row rdy_time holds RDY to 100 us after
+EN and is open (see the open items).
 
 A supply that rises while EN is high gives a whole wake-up count in either order. RDY rises
 207.4, 212.4 and 207.4 clocks after the second supply starts to ramp (row supply_order). A VDD
@@ -255,7 +258,8 @@ with an output error of 0.003 C at that point (rows brownout_rdy and brownout_er
 
 The plots are made by `tclsh tools/plots.tcl RUN_DIR doc [MODEL_STUDY_FILE]` from a run's
 `build/signoff/abotemp` folder. The fit and the reading errors come from tools/nonlin.py, the
-same code that computes the nonlinearity row. The two below come from the run named above.
+same code that computes the nonlinearity row. The first three below come from the run named
+above, the fourth from the model study of the next section.
 
 ![Averaged VP-VN and its reading error against temperature](vp_vn_temp.png)
 
@@ -267,22 +271,46 @@ corner's fitted slope. The lower panel reads each point through the typical line
 Residual against each corner's own least-squares line, in degrees. The largest magnitude is the
 nonlinearity row.
 
-The wake-up plot (doc/wake_up.png: VP-VN against time at tt, with the settled band of
-+-0.5 C x S0 and RDY's rise) needs the waveform that the tran bench writes (tran_vdiff.txt in
-its run folder). The run named above predates that output, so the plot is not made yet.
+![Wake-up at tt](wake_up.png)
+
+VP-VN of the tran bench at tt (extracted core) from EN's rise, with the band of +-0.5 C x S0
+around the settled value, the wake-up time (row wake_up) and RDY's rise.
+
+![Reading error under mismatch, model](mismatch.png)
+
+The model's mismatch study (next section): the reading error of 10,000 samples at tt, 27 C.
 
 ## Model studies
 
-**Not built yet.** This section is kept for the studies of the real-number model, which carries
-the records too long for the transistors: the mismatch study (the reading error over 10,000
-samples, doc/mismatch.png), the full linearity, and the ripple tone. The model_agreement row
-above will give how closely the model follows the transistors at 27 C.
+The real-number model (model/abotemp_model.sv) computes each branch's emitter voltage from the
+diode law of its two PNPs, with saturation current and ideality fitted per device to block runs
+at the currents the device carries, and the sixteen unit currents read from the units' own
+mirror devices. The model bench makes those block runs at each corner and 27 C, runs the model
+under the sequencer and compares its settled VP-VN with the transistors' 32-sub-state average:
+0.0009, 0.0008 and 0.0017 C apart at tt, ss_cold and ff_hot (row model_agreement, limit 0.2 C,
+in the run named above). The studies below were made by `make model_studies` at commit 4b75859,
+whose model and benches are those of the run named above. Every figure in the model column comes
+from the model.
+
+| study | how | model | transistors, for comparison |
+|---|---|---|---|
+| mismatch | 10,000 samples at tt, 27 C. Unit current sigma 0.347%, PNP saturation current 0.282%, ideality 5.9e-5, from the kit's mismatch model through 20 seeded samples of the model bench; selector offset 0.064 C (row selector_offset) | reading sigma 0.0647 C, 3 sigma 0.194 C, worst of 10,000 0.252 C | dc_room: 3 sigma 0.036 C without the selector |
+| linearity | the 32 sub-states at every degree from -40 to 125 C; ideality and unit current quadratic in temperature through model-bench runs at -40, 27 and 125 C | nonlinearity 0.206 / 0.204 / 0.217 C, n_eff 1.0224 / 1.0213 / 1.0237 | dc_temp every 5 C: 0.185 / 0.179 / 0.197 C, n_eff 1.0224 / 1.0215 / 1.0238 |
+| ripple tone | 100 transients with the ff_hot corner's parameters at 27 C, random unit errors of the kit's spread | mean 0.026 C, worst 0.059 C peak to peak | tran_mm at ff_hot, a 3-sigma pattern at the 0.4% budget: 0.087 C (schematic) |
+
+The mismatch study puts the 3-sigma spread of the untrimmed reading at 0.19 C, under the
+specification's 0.3 C, and most of it is the selector's offset, which the rotation cannot reach.
+No study failed. The model's nonlinearity lies above the 0.2 C stretch line at every corner while
+dc_temp's lies under it, because the model's ideality is a quadratic through three temperatures
+and is read at every degree. The binding 0.5 C holds in both.
 
 ## Open items
 
-These items miss a stretch line or leave a question open. The seven binding rows are met at
-every corner.
+These items miss a line or leave a question open. They stand in signoff/pending.
 
+- RDY comes 202.4 clocks (101.2 us) after EN at ss_cold, against the specification's at most 200
+  clocks after enable (project row rdy_time). The sequencer counts 194 clocks from ENS, which
+  waits for the reference to start.
 - Wake-up stretch (50 us) is missed at ss_cold with 57.0 us. The binding 100 us is met.
 - The filter's budget lines (stretch) are missed at the corners: 23.1 dB at 62.5 kHz at ff_hot
   against 24 dB, and a dominant time constant of 26.2 us at ss_cold against 25 us. The ripple and
@@ -290,6 +318,4 @@ every corner.
 - At ss_cold, halving every tolerance of the tran bench moves dyn_c from 0.069 to 0.092 C,
   0.022 C against the specification's 0.02 C (block runs outside CI, not the run named above).
 - The selector offset is measured in a short transient (see the transfer line above).
-- RDY comes 202.4 clocks after EN at ss_cold (see the wake-up section).
-- The real-number model, the sequencer's reset test and its flow are not built, and the
-  selector, filters, reference and driver are not drawn.
+- The selector, filters, reference and driver are not drawn.
