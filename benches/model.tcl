@@ -102,28 +102,20 @@ set i_lo [expr {$iu_mean / 2.0}]
 set i_hi [expr {15.0 * $iu_mean / 2.0}]
 set pnps {}
 set alters {}
+set echo_lo {}
+set echo_hi {}
 foreach q {1 2 3 4} {
     append pnps "XQ$q 0 0 e$q sky130_fd_pr__pnp_05v5_W3p40L3p40\nIQ$q 0 e$q $i_lo\n"
     append alters "alter iq$q dc = $i_hi\n"
+    append echo_lo "let v = v(e$q)\necho \"veb_lo.$q = \$&v\"\n"
+    append echo_hi "let v = v(e$q)\necho \"veb_hi.$q = \$&v\"\n"
 }
 set log [deck pnp "$options
 $pnps
 .control
 op
-let k = 1
-while k <= 4
-  let v = v(e\$&k)
-  echo \"veb_lo.\$&k = \$&v\"
-  let k = k + 1
-end
-${alters}op
-let k = 1
-while k <= 4
-  let v = v(e\$&k)
-  echo \"veb_hi.\$&k = \$&v\"
-  let k = k + 1
-end
-.endc
+${echo_lo}${alters}op
+${echo_hi}.endc
 .end"]
 set want {}
 foreach q {1 2 3 4} { lappend want veb_lo.$q veb_hi.$q }
