@@ -4,7 +4,7 @@ abotemp design review table
 Each finding of the design reviews ("abotemp design review of the plan": R1 to R8 on the plan,
 the second review of the plan's cases 1 and 2, L1 to L5 on the first landing, N2, N4 and N5 on
 the new rows) and each finding of our own runs, with the test or run that covers it and its state.
-Unless a row names another run, figures come from the clean-clone CI run of commit 8d02f27
+Unless a row names another run, figures come from the clean-clone CI run of commit ce7546b
 (``.ci/run`` with an empty HOME, 2026-12-23: ``signoff run`` on both configurations, every
 corner), given as tt / ss_cold / ff_hot, with the core extracted (capacitance only) and the
 other blocks as schematics. "Block runs" are ``signoff sim`` of one bench at one corner, or
@@ -308,9 +308,9 @@ sequencer ran inside pd, a whole-macro transient. tran ran once at the two passi
 CI time
 -------
 
-The clean-clone run named in the README (commit 8d02f27, nothing else running on the machine):
-135.8 core-minutes of user time and 1.1 of system time, about 36 minutes with four simulations
-at once. It adds to the run of commit dc14e24 (132.8 core-minutes: tran 68 in five runs of 12 to
+The clean-clone run named in the README (commit ce7546b, nothing else running on the machine):
+127.0 core-minutes of user time and 1.1 of system time, about 35 minutes with four simulations
+at once (commit 8d02f27 read 135.8, with the same figures). It adds to the run of commit dc14e24 (132.8 core-minutes: tran 68 in five runs of 12 to
 15 minutes, dc_temp 21, order 12, hold 7, pd 7, tran_mm 5, brownout 4, dc_supply 2.5, drv 2,
 dc_room 1.3, the faults and the core's configuration about 3) the flow (about 1.3
 core-minutes in a block run), the model bench (about 4 s a corner), the reset test and the two

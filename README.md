@@ -56,7 +56,9 @@ with the transistors' 32-sub-state average (row model_agreement, in the results 
 sequencer's Verilator bench drives the model on its nominal tt parameters (`model/params_tt.txt`)
 and checks that the model's output stays within 0.5 C of its settled value once RDY is high.
 
-The long studies run outside CI (`make model_studies`, run at commit 4b75859, whose model, benches and RTL are those of 8d02f27):
+The long studies run outside CI with `make model_studies`. The figures below come from its run
+at commit 4b75859, whose model, benches and RTL are those of ce7546b but for comments and one deck-writing loop; the model column is the
+model's, the last column the transistors' from the CI run named under Results.
 
 | study | how | model | transistors, for comparison |
 |---|---|---|---|
@@ -66,7 +68,8 @@ The long studies run outside CI (`make model_studies`, run at commit 4b75859, wh
 
 No study failed. The model's nonlinearity lies above the 0.2 C stretch line at every corner while
 dc_temp's lies under it: the model's ideality is a quadratic through three temperatures and is
-read at every degree, where dc_temp reads every 5 C. Neither is a row; the binding 0.5 C holds.
+read at every degree, where dc_temp reads every 5 C. The model's figure is no row; the
+transistors' stretch row is met, and the binding 0.5 C holds in both.
 
 ## Results
 
@@ -116,7 +119,7 @@ says which netlist each figure comes from.
 | rdy_time | tran.rdy_us | <= 100 | 99.7 | 101.2 | 98.7 | us | extracted core |
 | core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1282 | 0.1294 | 0.1272 | C | extracted core |
 
-Figures from `clean-clone .ci/run of commit 8d02f27, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
+Figures from `clean-clone .ci/run of commit ce7546b, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
 
 The planted faults (ls_stuck, no_startup, bias_r1_wide, seq_swap_stuck and seq_no_reset in the
 macro's configuration, core_dummy_on_ea in the core's) were each caught in the same run.

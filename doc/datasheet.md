@@ -73,7 +73,7 @@ process at 125 C and 1.98 V with resistors and capacitors low. VDDD equals VDD a
 The DC temperature sweeps hold each corner's process and supply and sweep -40 to 125 C.
 
 Unless a line names another, every figure here comes from one run, the clean-clone `.ci/run` of
-commit 8d02f27 on 2026-12-23 (`signoff run` on both configurations, every corner). Where a
+commit ce7546b on 2026-12-23 (`signoff run` on both configurations, every corner). Where a
 figure says "extracted core", the core is its extracted netlist (capacitance only) and the other
 blocks are schematics; the source column of the results table says which netlist each row
 used. Figures that are not rows of the results table are printed by the bench named beside them
@@ -179,7 +179,7 @@ names the netlist each figure comes from.
 | rdy_time | tran.rdy_us | <= 100 | 99.7 | 101.2 | 98.7 | us | extracted core |
 | core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1282 | 0.1294 | 0.1272 | C | extracted core |
 
-Figures from `clean-clone .ci/run of commit 8d02f27, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
+Figures from `clean-clone .ci/run of commit ce7546b, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
 
 ## Supply current
 
@@ -289,7 +289,7 @@ mirror devices. The model bench makes those block runs at each corner and 27 C, 
 under the sequencer and compares its settled VP-VN with the transistors' 32-sub-state average:
 0.0009, 0.0008 and 0.0017 C apart at tt, ss_cold and ff_hot (row model_agreement, limit 0.2 C,
 in the run named above). The studies below were made by `make model_studies` at commit 4b75859,
-whose model and benches are those of the run named above. Every figure in the model column comes
+whose model and benches are those of the run named above but for comments. Every figure in the model column comes
 from the model.
 
 | study | how | model | transistors, for comparison |
