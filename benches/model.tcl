@@ -43,12 +43,13 @@ proc values {log want} {
 }
 
 set options ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
-set nodesets ".nodeset v(vbp)={vdd-1.37} v(vbc)={vdd-1.27} v(xb.xcore.vbn)=0.63 v(xb.vbd)={vdd-0.86}"
 
-# unit currents
-# Each unit's mirror current in the analog chain's 32 static sub-states (tran's DC twin). The
-# extracted core keeps the units' net names, so the mirror device of unit k is the one whose
-# drain is xuK_sm; a schematic core names it xuK.xm1.
+# unit currents and the transistors' average
+# One sweep of the analog chain's 32 static sub-states (tran's DC twin) gives each unit's
+# mirror current, on the low branch in its own sub-state 2k and on the high branch in the next
+# unit's, and the averaged VP-VN that the model is compared with. The extracted core keeps the
+# units' net names, so the mirror device of unit k is the one whose drain is xuK_sm; a
+# schematic core names it xuK.xm1.
 set fh [open $env(SIGNOFF_NETLIST)]
 set netlist [read $fh]
 close $fh
@@ -72,15 +73,17 @@ for {set k 0} {$k < 16} {incr k} {
     append echoes "let high = id\[[expr {2 * (($k + 1) % 16)}]\]\n"
     append echoes "echo \"iu.$k = \$&high\"\necho \"iul.$k = \$&low\"\n"
 }
-set log [deck units "$options
+set log [deck twin "$options
 .include \"[file join $root benches tran_twin.cir]\"
 .save [join $probes]
 .control
 optran 1 1 1 0 0 0
-dc vtkk 0 30 2
-${echoes}.endc
+dc vtkk 0 31 1
+${echoes}let avg_mv = mean(v(tvp) - v(tvn))*1e3
+echo \"avg_mv = \$&avg_mv\"
+.endc
 .end"]
-set keys {}
+set keys avg_mv
 for {set k 0} {$k < 16} {incr k} { lappend keys iu.$k iul.$k }
 set units [values $log $keys]
 set iu {}
@@ -176,21 +179,9 @@ set fh [open [file join $dir model.log]]
 set model [values [read $fh] {model_settled_mv model_static_mv model_wake_us}]
 close $fh
 
-# the transistors: averaged VP-VN of the 32 static sub-states
-set log [deck twin "$options
-.include \"[file join $root benches tran_twin.cir]\"
-.control
-optran 1 1 1 0 0 0
-dc vtkk 0 31 1
-let avg_mv = mean(v(tvp) - v(tvn))*1e3
-echo \"avg_mv = \$&avg_mv\"
-.endc
-.end"]
-set twin [values $log avg_mv]
-
 # figures
 set model_mv [dict get $model model_settled_mv]
-set chip_mv [dict get $twin avg_mv]
+set chip_mv [dict get $units avg_mv]
 set iu_min [tcl::mathfunc::min {*}$iu]
 set iu_max [tcl::mathfunc::max {*}$iu]
 puts "agree_c = [format %.4f [expr {abs($model_mv - $chip_mv) * 1e-3 / $s0}]]"
