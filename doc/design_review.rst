@@ -175,7 +175,9 @@ the hold bench run longer outside CI.
      - each unit's current is read from its own mirror device in the 32 sub-states of tran's DC
        twin, on the high and on the low branch
      - ``model`` agree_c
-     - met: 0.0009 / 0.0008 / 0.0017 C (block runs)
+     - met: 0.0011 / 0.0004 / 0.0015 C (block runs at commit 0b7fa18, after the low-branch
+       currents were read at their own sub-states; the sweep of 16 points had been indexed as one
+       of 32)
    * - Q1
      - with EN_S low from power-up the sequencer's registers stayed unknown in Icarus (no reset
        edge, and the synchroniser's clock is gated), and 23 of 24 outputs went x when EN_S rose;

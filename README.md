@@ -93,7 +93,7 @@ says which netlist each figure comes from.
 | output_function_typical | tran.dyn_c | <= 0.5 | 0.06028, 0.1804 | - | - | C | extracted core |
 | startup | startup.settle_us | <= 12 | 4.906 | 7.145 | 5.688 | us | schematic |
 | bias_stability | bias_loop.pm_deg | >= 45 | 55.28 | 55.16 | 56.57 | deg | schematic |
-| model_agreement | model.agree_c | <= 0.2 | 0.0009 | 0.0008 | 0.0017 | C | model, block runs on the extracted core |
+| model_agreement | model.agree_c | <= 0.2 | 0.0011 | 0.0004 | 0.0015 | C | model, block runs on the extracted core (signoff sim at commit 0b7fa18, see below) |
 | seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  | RTL and model |
 | seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks | RTL and model |
 | seq_reset | seq_reset.unknown_outputs | <= 0 | 0 | - | - |  | RTL |
@@ -121,7 +121,9 @@ says which netlist each figure comes from.
 
 Figures from `clean-clone .ci/run of commit ce7546b, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
 
-The planted faults (ls_stuck, no_startup, bias_r1_wide, seq_swap_stuck and seq_no_reset in the
+The model_agreement figures come from `signoff sim` of the model bench at commit 0b7fa18, which
+reads each unit's low-branch current at its own sub-state (the run named above read 0.0009 /
+0.0008 / 0.0017 C with a mis-indexed sweep). The planted faults (ls_stuck, no_startup, bias_r1_wide, seq_swap_stuck and seq_no_reset in the
 macro's configuration, core_dummy_on_ea in the core's) were each caught in the same run.
 
 ## Using it

@@ -153,7 +153,7 @@ names the netlist each figure comes from.
 | output_function_typical | tran.dyn_c | <= 0.5 | 0.06028, 0.1804 | - | - | C | extracted core |
 | startup | startup.settle_us | <= 12 | 4.906 | 7.145 | 5.688 | us | schematic |
 | bias_stability | bias_loop.pm_deg | >= 45 | 55.28 | 55.16 | 56.57 | deg | schematic |
-| model_agreement | model.agree_c | <= 0.2 | 0.0009 | 0.0008 | 0.0017 | C | model, block runs on the extracted core |
+| model_agreement | model.agree_c | <= 0.2 | 0.0011 | 0.0004 | 0.0015 | C | model, block runs on the extracted core (signoff sim at commit 0b7fa18) |
 | seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  | RTL and model |
 | seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks | RTL and model |
 | seq_reset | seq_reset.unknown_outputs | <= 0 | 0 | - | - |  | RTL |
@@ -287,8 +287,9 @@ diode law of its two PNPs, with saturation current and ideality fitted per devic
 at the currents the device carries, and the sixteen unit currents read from the units' own
 mirror devices. The model bench makes those block runs at each corner and 27 C, runs the model
 under the sequencer and compares its settled VP-VN with the transistors' 32-sub-state average:
-0.0009, 0.0008 and 0.0017 C apart at tt, ss_cold and ff_hot (row model_agreement, limit 0.2 C,
-in the run named above). The studies below were made by `make model_studies` at commit 4b75859,
+0.0011, 0.0004 and 0.0015 C apart at tt, ss_cold and ff_hot (row model_agreement, limit 0.2 C,
+`signoff sim` of the model bench at commit 0b7fa18; the run named above, whose bench read the
+low-branch unit currents at the wrong sub-states, gave 0.0009, 0.0008 and 0.0017 C). The studies below were made by `make model_studies` at commit 4b75859,
 whose model and benches are those of the run named above but for comments. Every figure in the model column comes
 from the model.
 

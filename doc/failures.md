@@ -231,6 +231,12 @@ Each entry: symptom, cause, fix. Newest last within each block.
   leak about 56 nA at ff, so an "off" unit still drew a tenth of its current. Fix: each unit's
   current is read from its own mirror device in the 32 sub-states of tran's DC twin (the
   extracted core keeps the units' net names). agree_c 0.0009 / 0.0008 / 0.0017 C.
+- **The low-branch unit currents were read at the wrong sub-states.** The bench swept the twin's
+  even sub-states (16 points) and indexed that vector as if it held all 32, so unit k's
+  "low-branch" current came from sub-state 4k, mostly a high-branch one, and past unit 7 from
+  outside the vector; the twin was also swept a second time for the average. At nominal the
+  two currents differ by about 1e-6, which hid it. Fix: one sweep of all 32 sub-states gives both
+  currents and the average; agree_c 0.0011 / 0.0004 / 0.0015 C (was 0.0009 / 0.0008 / 0.0017).
 - **The model took 5.5 s for one 300 us run in Icarus.** The two branches' diode equations were
   solved by Newton every 5 ns. Fix: they are solved only when the sub-state changes; 0.7 s.
 
