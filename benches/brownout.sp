@@ -7,7 +7,7 @@
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"
 * VDD dips to 0.9 V from 125 to 136 us (1 us edges) with VDDD and EN held, after the output has
-* settled (about 55 us, tran's wake_us 49 us at tt) and RDY has risen (about 105 us). The dip stops
+* settled (about 55 us, tran's wake_us 49 us at tt) and RDY has risen (about 101 us). The dip stops
 * the reference, its start-up pulls BOK low, and DRV's ENS (EN, both supplies and BOK) resets the
 * sequencer: RDY must fall, and rise again only after a whole wake-up count from the reference's restart.
 VVDD vdd 0 PWL(0 {vdd} 125u {vdd} 126u 0.9 135u 0.9 136u {vdd})
@@ -36,7 +36,7 @@ meas tran t2 when v(rdy)=0.8 rise=2
 meas tran dset avg d from=60.2u to=124.2u
 if (t1 > 0) & (t1 < 125u) & (tf > 125u) & (t2 > tf)
   meas tran d2 find d at=t2
-  * rdy_fall_us from the dip's start; dip_rdy_clocks from its end (a full count is 194);
+  * rdy_fall_us from the dip's start; dip_rdy_clocks from its end (a full count is 186);
   * dip_err_c: VP-VN at the second rise against the settled value
   let rdy_fall_us = (tf - 125u)*1e6
   let dip_rdy_clocks = (t2 - 136u)/500n

@@ -31,7 +31,7 @@ let vmx = v(vp)*(v(vp) gt v(vn)) + v(vn)*(v(vn) ge v(vp))
 meas tran ve max vmx from=5u to=10u
 meas tran vf max vmx from=130u to=135u
 * order_rdy_clocks: the least time from the start of the second supply's ramp to RDY's rise, in
-* clocks, over both orders; 0 if RDY is already high 2 us after the ramp ends. The count is 194
+* clocks, over both orders; 0 if RDY is already high 2 us after the ramp ends. The count is 186
 * clocks from ENS, which rises during the ramp.
 let ce = (tre - 10e-6)/500e-9*(rdye lt 0.8)
 let cf = (trf - 135e-6)/500e-9*(rdyf lt 0.8)

@@ -1,7 +1,7 @@
 // seq_rtl_tb: abotemp_seq from random register contents, to show that reset defines every state
 `timescale 1ns/1ps
 module seq_rtl_tb;
-  localparam int N_BIAS = 24, N_PRE = 48, N_BYP = 104, N_RDY = 192;
+  localparam int N_BIAS = 8, N_LOW = 28, N_PRE = 40, N_BYP = 96, N_RDY = 184;
   localparam real TCLK = 500.0;   // 2 MHz
 
   logic clk, en_s;
@@ -64,12 +64,18 @@ module seq_rtl_tb;
       if (n <= 1 + N_BIAS) begin
         if (pds !== 1'b1) fail($sformatf("edge %0d: PD request missing in the bias wait", n));
         if (sel !== 4'b1111) fail($sformatf("edge %0d: selector not closed in the bias wait", n));
-      end else if (n <= 1 + N_PRE) begin
+      end else if (n <= 1 + N_LOW) begin
         if (pds !== 1'b0) fail($sformatf("edge %0d: PD request in pre-charge", n));
         if (sel !== 4'b0101) fail($sformatf("edge %0d: pre-charge selector %b, not both on EB", n, sel));
         if (swap !== 1'b0 || lo !== 16'h0001) fail($sformatf("edge %0d: rotation moved in pre-charge", n));
         #(TCLK/2);  // low half: still closed, no blanking
         if (sel !== 4'b0101) fail($sformatf("edge %0d: pre-charge selector blanked", n));
+      end else if (n <= 1 + N_PRE) begin
+        if (pds !== 1'b0) fail($sformatf("edge %0d: PD request in pre-charge", n));
+        if (sel !== 4'b0110) fail($sformatf("edge %0d: selector %b, not VP on EB and VN on EA", n, sel));
+        if (swap !== 1'b0 || lo !== 16'h0001) fail($sformatf("edge %0d: rotation moved in pre-charge", n));
+        #(TCLK/2);
+        if (sel !== 4'b0110) fail($sformatf("edge %0d: low pre-charge selector blanked", n));
       end else begin
         if (sel !== 4'b0000) fail($sformatf("edge %0d: selector not blanked in the high half", n));
         #(TCLK/2);

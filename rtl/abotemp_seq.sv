@@ -7,10 +7,11 @@
 // In each clock the selector opens in the high half and closes on the new tracking pair
 // in the low half.
 module abotemp_seq #(
-  parameter int N_BIAS = 24,
-  parameter int N_PRE  = 48,
-  parameter int N_BYP  = 104,
-  parameter int N_RDY  = 192
+  parameter int N_BIAS = 8,
+  parameter int N_LOW  = 28,
+  parameter int N_PRE  = 40,
+  parameter int N_BYP  = 96,
+  parameter int N_RDY  = 184
 ) (
   input  logic        clk,   // clean clock from CLKIN
   input  logic        en_s,  // ENS from DRV: EN and both supplies present
@@ -86,7 +87,8 @@ module abotemp_seq #(
       sel = 4'b1111;                 // power-down set
       pds = 1'b1;
     end else if (in_pre) begin
-      sel = 4'b0101;                 // SPB and SNB: both outputs on EB
+      // both outputs on EB (high), then VN on EA (low) unblanked
+      sel = (count < CW'(N_LOW)) ? 4'b0101 : track;
       pds = 1'b0;
     end else begin
       sel = gclk ? 4'b0000 : track;  // blanked in the high half
