@@ -6,6 +6,7 @@ PYTHON  := $(VENV)/bin/python
 COSIM   := build/cosim/abotemp_seq_cosim.so
 CONFIG  := signoff/abotemp.toml
 LAYOUT  := build/layout/abotemp_core.gds
+NETLIST := build/layout/abotemp_core_rc.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # At most four simulations at once: eight single-thread ngspice runs share the memory bus and
 # took about a quarter more CPU time each
@@ -27,19 +28,25 @@ $(COSIM): rtl/abotemp_seq_cosim.v rtl/abotemp_seq.sv
 
 cosim: $(COSIM)
 
+# pytest, and the klayout module that the layout test reads the GDS with (PyPI's klayout)
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
 
 venv: $(PYTHON)
+	$(PYTHON) -m pip install --quiet pytest klayout
 
 # The drawn core: Magic draws it from the kit's device generators and writes the GDS that
-# signoff checks and extracts. Always rebuilt (about a second), so a patched script is never stale.
+# signoff checks, then extracts the netlist that every bench simulates (capacitance, and the
+# resistance of the routes that the layout script lists). Always rebuilt (a few seconds), so a
+# patched script is never stale.
 layout:
-	rm -rf build/layout && mkdir -p build/layout
+	rm -rf build/layout && mkdir -p build/layout/rc
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/abotemp_core.tcl \
 	  < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	test -f $(LAYOUT) || { tail -20 build/layout/magic.log; exit 1; }
+	cd build/layout/rc && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/abotemp_core_rc.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -f $(NETLIST) || { tail -20 build/layout/rc/magic.log; exit 1; }
 
 # The committed picture of the core, drawn by a short KLayout script (klayout -zz, no Debian
 # package needed) with the kit's layer colours.
@@ -49,7 +56,7 @@ layout_png: layout
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/abotemp_core.png
 
 # the whole macro at typical: the tran bench through signoff, tt corner
-demo: cosim
+demo: cosim layout
 	signoff sim $(CONFIG) tran --corner tt
 
 pytest: venv
@@ -82,7 +89,7 @@ MODEL_STUDY ?= build/model_study/mismatch.txt
 plots:
 	tclsh tools/plots.tcl build/signoff/abotemp doc $(MODEL_STUDY)
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG) -j $(JOBS)
 
 # the drawn core's own configuration

@@ -105,6 +105,30 @@ Each entry: symptom, cause, fix. Newest last within each block.
   IN-to-OUT nfet, both filter nfets in an isolated p-well tied to IN (2.6..3.2 us).
 - **The R2 pfet's well moved to IN quadrupled ss_cold ripple.** Cause not found (a slow tail in
   the window). Reverted: the well stays on n1.
+- **The emitter routes put 43 to 94 uV on averaged VP-VN that the capacitance extraction hid.**
+  EA and EB were read where the crossbar's current joined the emitter lines, so each pin carried
+  the drop of about 6 (A) and 10 ohm (B) of metal and vias. With those routes' resistance put into
+  the netlist, dc_temp at tt read +61 uV (0.26 C) at 25 C and core_dc +62 uV. Fix: Kelvin lines
+  (a force and a sense line on each emitter, B's routes the mirror image of A's), and the route
+  resistance in the simulated netlist: both benches then read the capacitance-only figures to
+  0.02 uV.
+- **signoff's own resistance extraction (`parasitics = "rc"`) cannot serve the core.** Magic's
+  extresist splits VSS into many nodes through the li of the kit cells' rings, so the twelve
+  dummies no longer count as shorted, and it splits each branch's emitters, so Q1 and Q2 no longer
+  count as parallel: "pnp: 3 in the layout, 2 in the schematic", before the Kelvin routes and after.
+  Run on EA and EB alone, extresist also cut the kit cell's emitter contacts into pieces of 25 to
+  84 ohm (its li under the plate), where the kit's PNP model has its own emitter resistance
+  (re = 5.4 ohm). Fix: the project's
+  netlist (`extracted` in both configurations), Magic's capacitance with the resistance of the
+  listed routes.
+- **signoff refused the first resistive netlist.** The routes were written as the kit's metal
+  resistors (`sky130_fd_pr__res_generic_m2 w= l=`), which signoff compares as devices that the
+  schematic lacks; a value with the model name is refused for lack of w. Fix: each route resistor
+  is written as its value at 27 C from the kit's sheet resistance and width bias, with the kit's
+  temperature coefficients on the instance, which signoff takes as wire.
+- **The extracted emitters took the kit cell's label names** (`xq1.Emitter`), which the route
+  resistors could not find. Fix: the extraction flattens the core without labels and names every
+  net from the layout script's list (pins, the schematic's inner nets and the cut pieces).
 
 ## Driver, level shifters, clock input
 - **Steering delay 32..61 ns** against the 8..20 ns its comment claimed: the delay pfet was
