@@ -211,6 +211,116 @@ Most of the noise is the filters' own, set by their capacitors. An ADC that aver
 over much longer than the filter's dominant time constant (21.8 us at tt, row filter_tau)
 reduces it accordingly.
 
+## Sampling VP and VN
+
+Each output has its filter behind it (R1 + R2 = 1.54 MOhm at tt, with 20 pF and 10 pF), so the
+chip's ADC samples a slow source. A 2 pF sampling capacitor that arrives discharged takes its
+charge from C2 at once. VP and VN then drop by about a sixth of their value (117 mV on VP at tt)
+and VP-VN by about 12 mV (50 C), by hand calculation, and both recover through the filters. The ADC
+must keep its switch closed until they have. VN's source, the low branch through its hold
+capacitor, is slower than VP's, so for a while the common drop also shows up in VP-VN. That part,
+not the 12 mV, sets the acquisition time (plot below).
+
+abotemp keeps the sampled VP-VN within 0.1 C of its settled value under this condition:
+
+| item | condition |
+|---|---|
+| sampling capacitor | 2 pF per output, one for VP and one for VN, sampled at the same instant |
+| capacitor before each sample | reset to VSS |
+| acquisition window (switch closed) | 300 us or more |
+| sample rate | up to 3.2 kHz, with 12.5 us or more from an opening to the next closing |
+| DC current drawn from VP less that from VN | 15 pA or less (0.1 C through R1 + R2, hand calculation at tt) |
+
+Reset to VSS is the usual state of an ADC's capacitor after a conversion, and it draws the whole
+charge of the capacitor from the output at every sample. The project row adc_sampling holds the
+sampled error at 1.6 kHz, and the bench prints the figure at 3.2 kHz beside it.
+
+| figure (sample bench) | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| acquisition time, from the closing to within 0.1 C (acq_us) | 183.2 | 226.2 | 141.6 | us |
+| sampled error, 300 us window, 1.6 kHz (row adc_sampling, signed held_c) | -0.0040 | +0.0153 | -0.0001 | C |
+| the same at 3.2 kHz (err2x_c) | 0.0040 | 0.0153 | 0.0001 | C |
+| sampled error after a 250 us window (e_w250_c) | +0.008 | +0.048 | +0.003 | C |
+| the same after 200 us (e_w200_c) | +0.055 | +0.219 | +0.011 | C |
+| the same after 150 us (e_w150_c) | +0.32 | +0.89 | +0.072 | C |
+| the same after 100 us (e_w100_c) | +1.46 | +2.90 | +0.45 | C |
+| mean shift of VP-VN at 1.6 kHz, as an averaging reader sees it (mean_c) | -0.72 | -0.30 | -1.23 | C |
+
+The sampled error is the difference held on the two capacitors at the sampling instant, when their
+bottom plates open, against the mean of VP-VN over the two clocks before the switch closes. It
+includes the bottom-plate switch's charge but not the later charge of the ADC's gate, which belongs
+to the ADC. The rate does not matter once the window is this long. The tail that one sample leaves
+for the next lies below the simulator's resolution at every corner (carry_c and carry2x_c print 0),
+so the error at 3.2 kHz equals that at 1.6 kHz. The highest rate that the bench shows is therefore
+3.2 kHz, set by the 300 us window and 12.5 us for conversion and reset. Twice that rate leaves at
+most about 144 us of window, where the same runs read more than 0.32 C at tt and 0.89 C at ss_cold
+(their figures at 150 us).
+
+A reader that averages VP and VN all the time, such as the converter planned as later work, sees
+something else. Every sample's charge returns through R1 + R2, so the mean of VP-VN moves in
+proportion to the sample rate: -0.72 C at 1.6 kHz at tt, or about -0.45 C per kHz. The estimate f
+Cs (VP - VN)(R1 + R2) gives -1.5 C at tt; the charge drawn from VN returns through a higher source
+resistance and offsets part of it. The ADC's own samples are not affected, since they are taken
+after the recovery.
+
+![Sampled VP-VN error against the acquisition window](sampling.png)
+
+Magnitude of the sampled VP-VN error against the time from the closing of the sampling switch, at
+the three corners (sample bench, runs named below). The dip near 40 us is where the error changes
+sign: VP-VN first reads low, then high once VP, which recovers faster, has overtaken VN.
+
+### Outside the condition
+
+| case | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| each capacitor carrying the other output's voltage: acquisition time | 157.9 | 183.2 | not within 0.1 C | us |
+| the same: sampled error after 300 us, against the output before the sample | -0.005 | +0.004 | +0.105 | C |
+| the same: mean shift of VP-VN at 1.6 kHz | -3.14 | -2.93 | -3.42 | C |
+
+A capacitor that carries the other output's voltage (a multiplexed ADC that samples VN and then VP
+on one capacitor) kicks VP-VN by twice as much but leaves out the common drop, so it recovers
+sooner. At ff_hot, though, the off switch between each output and its capacitor, held at the other
+output's level, leaks. Between samples VP-VN then sits 0.10 C low (DC operating points of the
+static sub-state with the default sparse solver: 94.4356 mV, against 94.4595 mV with the capacitors
+reset to VSS and 94.4590 mV with plain 2 pF loads), and the sample, taken through the closed
+switch, reads about 0.1 C above that. Reset to VSS, the same comparison moves VP-VN by 0.5 uV
+(0.002 C) at ff_hot.
+
+We have not simulated a capacitor that keeps its own output's last sample, which draws only the
+change since then, nor one precharged to another level such as a reference or VDD. The latter draws
+(V_pre - V) from both outputs, and its common part shows up in VP-VN as in the reset case, so a
+level farther from the outputs than VSS needs a longer window. Each sampling capacitor also adds
+its own kT/C noise to the output noise above: 45 uV rms each at 27 C, 0.28 C rms on a single sample
+of the difference (hand calculation), which the ADC reduces by averaging.
+
+### How the figures were made
+
+The sample bench (benches/sample.sp) runs abotemp_analog in one static sub-state from sources, with
+the selector blanking at 2 MHz through the driver, so that the hold capacitors give the filters the
+running macro's source resistance. With the selector static instead, the error after 200 us reads
+0.020 C against 0.055 C at tt and 0.083 C against 0.219 C at ss_cold, which would flatter the
+acquisition. The sample waits for 150 us of blanking, which moves VP-VN by about -0.1 C through the
+filters' slow coupling, and is compared with the output just before it. Each output's sampler is a
+transmission gate (nfet_01v8 W 0.42 L 0.5, pfet_01v8_lvt W 1 L 0.35 with its well on the output), a
+2 pF cap_mim_m3_1 sampled at its bottom plate, a reset nfet (L 1) and 10 fF of estimated wiring,
+driven at VDD levels with 1 ns edges through 1 kOhm. A second, static pass of the same deck takes
+three samples to measure the tail at both rates.
+
+Unless named otherwise, the figures in this section come from `signoff sim` of the sample bench at
+commit 2c39cc6, one run a corner. The netlist is the schematic of the filter, selector, reference
+and driver, with the core's extracted netlist (capacitance only). The rest were run with ngspice on
+the bench's decks as signoff sim writes them, with the same netlist: the other-output figures with
+`other = 1`, the static-selector comparison with `static = 1`, the convergence check with reltol,
+vntol, abstol and the charge tolerance halved, and the DC comparison as operating points, with the
+samplers replaced by plain 2 pF loads for its last case. Halving the tolerances moved the row's
+figure by 0.0005 C at tt and 0.000002 C at ss_cold, and the acquisition time by 0.2 and 0.03 us. At
+the crossings of the specification's ranges (`signoff sim` of tests/cases/crossings.toml at the
+same commit), the acquisition time was 242.3 us at ff_hot_rchigh, where the filter's time constants
+are longest, 141.8 us at ff_hot_lowv and 133.4 us at ss_cold_rclow, with sampled errors of 0.021,
+0.003 and 0.008 C after the 300 us window. The plot is drawn by `tclsh tools/sample_plot.tcl
+doc/sampling.png RUN_DIR...` from the three corner runs. The bench costs 260 to 345 s of CPU time a
+corner (user time of the runs above, on a shared machine).
+
 ## Power-down, wake-up and RDY
 
 With EN low, the driver holds the power-down state whatever the sequencer does. The reference

@@ -267,3 +267,31 @@ Each entry: symptom, cause, fix. Newest last within each block.
   later output delay.
 - **Slacks printed as 0.000.** `sta::worst_slack_cmd` returns seconds. Fix: converted with
   `sta::time_sta_ui`.
+
+## ADC sampling (sample bench)
+- **A static selector flattered the acquisition.** With the sub-state's selector closed all the
+  time, the sampled VP-VN was within 0.1 C after about 160 us at tt (0.020 C at 200 us); with the
+  selector blanking at 2 MHz it took 183 us (0.055 C at 200 us), and at ss_cold 0.083 against
+  0.219 C at 200 us. The hold capacitors, tracked 250 ns in every 500 ns, raise the low branch's
+  source resistance as the filter sees it, and VN recovers more slowly. Fix: the bench blanks the
+  selector through the driver, as the running macro does.
+- **Blanking read as sampling error.** Started from the static operating point, blanking moved
+  VP-VN by -0.107 C at tt over about 100 us (the filters' slow coupling of the selector's charge),
+  all of which landed in the first runs' error. Fix: 150 us of blanking before the sample, the
+  reference taken from the two clocks before the closing, and a check on its drift over the last
+  20 us. A second instance of the macro without the sampler, as the reference, gave the same
+  errors within 0.001 C at three times the cost per time point.
+- **The sampler's own opening put 0.32 C on the held difference** (tt, static): the channel charge
+  of the transmission gate depends on the signal level, which differs by 70 mV between VP and VN.
+  Fix: bottom-plate sampling; the held difference is read 1 ns after the bottom plate opens.
+- **At ff_hot the held difference drifted 0.045 C per us after the gate opened,** with both plates
+  of each capacitor floating at 125 C. That is the model ADC's conversion phase, not the macro's
+  output. Fix: the figure is the difference at the sampling instant, as above.
+- **The error trace was written as one row.** `e` is ngspice's constant, and `wrdata e` wrote it
+  and not the vector of that name. Fix: the vector is `serr`.
+- **The static pass took 84,662 time points (646 s at tt).** A pulse source from a level to the
+  same level still puts a breakpoint at every edge, 5,500 of them. Fix: in the static pass the
+  pulse starts after the run ends (268 s for the whole bench at tt).
+- **No figure in the first full run: "vector carry_c is not available".** `let plot.vector = ...`
+  creates nothing in another plot; the vector must exist there. Fix: the carry-over vectors are
+  created in the blanked pass's plot first.
