@@ -105,6 +105,24 @@ Each entry: symptom, cause, fix. Newest last within each block.
   IN-to-OUT nfet, both filter nfets in an isolated p-well tied to IN (2.6..3.2 us).
 - **The R2 pfet's well moved to IN quadrupled ss_cold ripple.** Cause not found (a slow tail in
   the window). Reverted: the well stays on n1.
+- **VP-VN settled low by 0.053, 0.086 and 0.174 C at tt at -40, 27 and 125 C** (dyn_signed_c, tran
+  at commit 4d015c3), against the project's 0.1 C. Found in scratch transients outside the project:
+  the analog chain driven by the sequencer's steady pattern from PWL sources, started at the static
+  operating point, 96 us at tt 125 C. With ideal switches in the selector the run settles on the
+  static average to 0.01 uV; with the selector's junction areas set to zero the error stays, so it
+  is not leakage. Each opening left XP 0.35 mV and XN 0.39 mV high: the switch pfet's gate charge
+  on its well, which is the hold node, and the hold-side half dummy takes back only half of it,
+  less at a higher level (about 0.5 mV less per volt). The filter averages the hold half as well,
+  and R1 then draws the pedestal's mean out of the low branch while it tracks (re about 68 kOhm at
+  125 C): VN 20 uV high at the end of tracking. First attempt: a compensating accumulation pfet on
+  each hold node (gate on the complement, well on the hold node, source and drain at VSS) took the
+  pedestals to -0.05 mV, but the closing switch's uncancelled half channel charge stayed on the low
+  branch, which recovers with re x 4 pF (about 230 ns at 125 C) against a 250 ns track phase:
+  -0.12 C at 125 C (scratch run). Fix: half-size dummies on the emitter side as well, the pfet
+  dummy's well on the hold node. Pedestals of 1 to 3 uV in the scratch runs; tran now reads
+  +0.004, +0.002 and +0.030 C at tt at -40, 27 and 125 C, +0.008 C at ss_cold and +0.045 C at
+  ff_hot (commit 224315b, tolerances of the next note). The selector offset's sigma rose from
+  0.064 to 0.076 C (hold, 30 samples at tt, limit 0.088 C): each dummy adds its own mismatch.
 
 ## Driver, level shifters, clock input
 - **Steering delay 32..61 ns** against the 8..20 ns its comment claimed: the delay pfet was
