@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS    ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 .PHONY: all cosim venv demo test pytest seq_rtl seq_reset flow signoff signoff_core layout layout_png crossings \
-        model_params model_studies plots clean
+        model_params model_studies plots tran_convergence supply_27 clean
 
 all: cosim
 
@@ -106,6 +106,25 @@ crossings: cosim layout
 	signoff sim tests/cases/crossings.toml startup bias_loop drv sel_filt hold core_dc pd \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
 
+# tran's convergence, once, outside CI: the tran deck with every tolerance halved (reltol, vntol,
+# abstol and the charge tolerance), at the three corners and at tt, -40 and 125 C; dyn_c is
+# compared with the CI run's in the design review table
+tran_convergence: cosim layout
+	mkdir -p build/conv
+	sed 's/^\.option klu method=gear chgtol=1e-13 vntol=5e-7$$/.option klu method=gear reltol=5e-4 vntol=2.5e-7 abstol=5e-13 chgtol=5e-14/' \
+	  benches/tran.sp > build/conv/tran_half.sp
+	grep -q 'reltol=5e-4' build/conv/tran_half.sp
+	signoff sim tests/cases/tran_half.toml tran_half --corner tt,ss_cold,ff_hot -j $(JOBS) \
+	  --out build/conv/corners | tee build/conv/tran_half.log
+	signoff sim tests/cases/tran_half.toml tran_half --corner tt --at temp=-40,125 -j $(JOBS) \
+	  --out build/conv/temps | tee -a build/conv/tran_half.log
+
+# The running output's supply pair (tran_supply) at 27 C at tt, ss_cold and ff_hot, once, outside
+# CI (the row supply_change_running holds it at ff_hot, 125 C)
+supply_27: cosim layout
+	signoff sim $(CONFIG) tran_supply --corner tt,ss_cold,ff_hot --at temp=27 -j $(JOBS) \
+	  --out build/supply_27 | tee build/supply_27.log
+
 clean:
 	rm -rf build/cosim build/seq_rtl build/seq_reset build/flow build/signoff build/layout build/extracted \
-	  build/model_study build/model_params build/plots
+	  build/model_study build/model_params build/plots build/conv build/supply_27 build/crossings

@@ -1,9 +1,8 @@
 * tran: the whole macro with the sequencer in d_cosim (rows wake_up, ripple, supply_current; R3, R5)
-* KLU and Gear integration (trapezoidal integration rang on the emitter nodes)
-* tolerances: half of the earlier setting (ngspice's defaults with vntol halved and 0.1 pC), where
-* halving every one moved dyn_c by 0.022 C at ss_cold; halving these again moves it by 0.02 C or less
-* at every corner (design review table, "dyn_c convergence")
-.option klu method=gear reltol=5e-4 vntol=2.5e-7 abstol=5e-13 chgtol=5e-14
+* KLU and Gear integration (trapezoidal integration rang on the emitter nodes), ngspice's default
+* tolerances with vntol halved, charge tolerance 0.1 pC: with every tolerance halved dyn_c moves
+* 0.014 C or less, and halved again 0.006 C or less (design review table, "dyn_c convergence")
+.option klu method=gear chgtol=1e-13 vntol=5e-7
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"

@@ -1,6 +1,6 @@
 * tran_supply: the running output's change over VDD, whole macro with the sequencer in d_cosim (D4)
 * KLU, Gear and the tolerances of tran, whose figures this one shares
-.option klu method=gear reltol=5e-4 vntol=2.5e-7 abstol=5e-13 chgtol=5e-14
+.option klu method=gear chgtol=1e-13 vntol=5e-7
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice
 .model abotemp_seq_lib d_cosim simulation="$ROOT/build/cosim/abotemp_seq_cosim.so"

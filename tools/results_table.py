@@ -66,8 +66,8 @@ def main():
     table("signoff/abotemp_core.toml", ROOT / "build/signoff/abotemp_core/spec/values.csv", out)
     print("\n".join(out))
     print(f"\nFigures from `{run}`; '-' marks a corner that the row does not ask for; 'no value' a run "
-          "that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with "
-          "the other blocks as schematics.")
+          "that gave none. 'extracted core': the drawn core's extracted netlist (Magic's capacitance "
+          "with the emitter routes' resistance) with the other blocks as schematics.")
 
 
 if __name__ == "__main__":

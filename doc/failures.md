@@ -295,6 +295,14 @@ Each entry: symptom, cause, fix. Newest last within each block.
 - **Synthesis stopped at elaboration.** The count's reset `!en_s || !rst_n` under `negedge en_s`
   could not be matched to the event list by either Yosys front end. Fix: `if (!en_s)` for the
   asynchronous reset, then `else if (!rst_n)`.
+- **RDY 202.4 clocks after EN at ss_cold**, over the specification's 200. The bias wait of 24
+  clocks was sized for a count from EN; once ENS also waited for BOK, the reference's start (4.3
+  us at ss_cold) was waited for twice. First attempt: 8 clocks off every count. RDY came at 97.2
+  us, but wake-up at ss_cold went from 57.0 to 52.96 us only, since VN still began the blanked
+  rotation on the high branch's level (tran at ss_cold, block run). Fix: bias wait 8 clocks, and
+  the pre-charge's last 12 clocks put VN on the low branch without blanking (N_LOW): wake-up
+  44.58 / 32.97 / 29.51 us and RDY 97.2 / 95.7 / 94.7 us at ss_cold / tt / ff_hot (tran block
+  runs at commit 7239af9, the core's capacitance-only netlist).
 
 ## Sequencer flow
 
