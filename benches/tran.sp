@@ -1,7 +1,7 @@
 * tran: the whole macro with the sequencer in d_cosim (rows wake_up, ripple, supply_current; R3, R5)
 * KLU and Gear integration (trapezoidal integration rang on the emitter nodes), ngspice's default
 * tolerances with vntol halved, charge tolerance 0.1 pC: with every tolerance halved dyn_c moves
-* 0.014 C or less, and halved again 0.006 C or less (design review table, "dyn_c convergence")
+* 0.016 C or less, and halved again 0.006 C or less (design review table, "dyn_c convergence")
 .option klu method=gear chgtol=1e-13 vntol=5e-7
 .include $ROOT/spice/abotemp_analog.spice
 .include $ROOT/spice/abotemp.spice

@@ -321,23 +321,23 @@ writes that deck), and "halved again" halves them once more. Figures are dyn_sig
      - +0.0434
      - 0.0137
    * - tt, -40 C
-     - @M40_2S@
+     - -0.0160
      - -0.0006
      - -0.0006
-     - @M40_MOVE@
+     - 0.0154
    * - tt, 125 C
-     - @P125_2S@
+     - +0.0179
      - +0.0253
      - +0.0253
-     - @P125_MOVE@
+     - 0.0074
 
-Halving every tolerance of CI's setting moves dyn_c by @MAXMOVE@ C at most, and halving again by
+Halving every tolerance of CI's setting moves dyn_c by 0.0154 C at most, and halving again by
 0.006 C at most, within the specification's 0.02 C at every corner and at both ends of the
 temperature range. Before the selector's emitter-side dummies the same halving moved it 0.022 C
 at ss_cold (0.069 against 0.092 C): the pedestals that the dummies now return were what the step
-control resolved differently. CI keeps its setting: the halved one cost about 1.5 times its CPU
-time in these runs (tran_supply at ff_hot 18 core-minutes halved, a tran run 25 to 39), which the
-200 core-minute budget does not hold with the sample and tran_supply benches added. With
+control resolved differently. CI keeps its setting: the halved one costs 1.57 times its CPU time
+(1473 against 930 s at tt on an earlier netlist, five runs at once), and with the sample and tran_supply benches added CI would pass the
+200 core-minute budget (estimate from these runs' CPU times, which rise with the machine's load). With
 trapezoidal integration and a 0.1 pC charge tolerance, the setting of the first landing, the
 bench read -0.138 C at an earlier netlist, and the hold bench showed +0.31 C against -0.18 C
 with Gear.
@@ -427,14 +427,13 @@ filter's budget lines, which move at the passive crossings.
      - 0.0007 uA, 0.0006 mV, 2.7 us
      - 0.023 uA, 0.004 mV, 3.4 us
      - met (1 uA, 1 mV)
-   * - whole macro: tran wake_us, ripple_c, dyn_c
-     - not run
-     - 47.0 us, 0.0001 C, 0.092 C
-     - 91.1 us, 0.0066 C, 0.038 C
-     - binding wake_up (100 us) and ripple (0.25 C) and the project row dyn_error (0.1 C) met;
-       the stretch wake-up line (50 us) missed at ff_hot_rchigh, where the filter's time
-       constants are longest, and RDY's error there 0.40 C against the project row's 0.5 C;
-       listed in signoff/pending (wake_up_stretch). tran at every tolerance half the default
+   * - whole macro: tran wake_us, ripple_c, dyn_signed_c, rdy_us (rdy_err_c)
+     - 32.1 us, 0.0006 C, +0.031 C, 96.2 us = 192.4 clocks (0.006 C)
+     - 31.7 us, 0.0023 C, +0.011 C, 97.2 us = 194.4 clocks (0.006 C)
+     - 44.5 us, 0.0018 C, +0.063 C, 94.7 us = 189.4 clocks (0.078 C)
+     - met: binding wake_up (100 us), ripple (0.25 C), the project rows dyn_error (0.1 C),
+       rdy_time (100 us) and rdy_error (0.5 C), and the stretch wake-up line (50 us), which
+       ff_hot_rchigh missed with 91.1 us in the previous landing
 
 CI time
 -------

@@ -35,8 +35,10 @@ after the selector has opened, and forces the power-down state by itself wheneve
 VDDD is absent. The sequencer is synthesisable SystemVerilog (rtl/abotemp_seq.sv), clocked
 through a Schmitt-trigger input.
 The PNP quad and the current array (the core) are drawn in Magic, common-centroid with
-dummies, 10054 um2 (doc/abotemp_core.png). The other blocks are simulated as schematics with
-estimated wire loads.
+dummies (picture below). Every active emitter has a force line that carries the crossbar's
+current and a sense line to the EA or EB pin, so the routes' resistance stays out of VP-VN.
+The benches simulate the drawn core's extracted netlist: Magic's capacitance with the emitter
+routes' resistance. The other blocks are simulated as schematics with estimated wire loads.
 
 ![The drawn core](abotemp_core.png)
 
@@ -336,11 +338,12 @@ through these phases (parameters of rtl/abotemp_seq.sv):
 
 | count (clocks after release) | parameter | state | duration at 2 MHz |
 |---|---|---|---|
-| 0 to 23 | N_BIAS = 24 | bias settles, EA and EB held at VSS, every selector switch closed, filters bypassed | 12 us |
-| 24 to 47 | N_PRE = 48 | pre-charge: VP and VN both on the high branch, no blanking, filters bypassed | 12 us |
-| 48 to 103 | N_BYP = 104 | rotation and swap running with blanking, filters bypassed | 28 us |
-| 104 on | | filter resistors switched in | |
-| 192 | N_RDY = 192 | RDY rises | |
+| 0 to 7 | N_BIAS = 8 | bias settles, EA and EB held at VSS, every selector switch closed, filters bypassed | 4 us |
+| 8 to 27 | N_LOW = 28 | pre-charge: VP and VN both on the high branch, no blanking, filters bypassed | 10 us |
+| 28 to 39 | N_PRE = 40 | pre-charge: VP on the high branch, VN on the low branch, no blanking, filters bypassed | 6 us |
+| 40 to 95 | N_BYP = 96 | rotation and swap running with blanking, filters bypassed | 28 us |
+| 96 on | | filter resistors switched in | |
+| 184 | N_RDY = 184 | RDY rises | |
 
 RDY therefore rises 194 clocks (97 us) after ENS. Measured from EN in the tran bench, the
 reference's start adds 1.7 to 4.2 us:
@@ -419,14 +422,11 @@ and is read at every degree. The binding 0.5 C holds in both.
 
 These items miss a line or leave a question open. They stand in signoff/pending.
 
-- RDY comes 202.4 clocks (101.2 us) after EN at ss_cold, against the specification's at most 200
-  clocks after enable (project row rdy_time). The sequencer counts 194 clocks from ENS, which
-  waits for the reference to start.
-- Wake-up stretch (50 us) is missed at ss_cold with 57.0 us. The binding 100 us is met.
 - The filter's budget lines (stretch) are missed at the corners: 23.1 dB at 62.5 kHz at ff_hot
   against 24 dB, and a dominant time constant of 26.2 us at ss_cold against 25 us. The ripple and
   wake-up rows judge their effect and are met.
-- At ss_cold, halving every tolerance of the tran bench moves dyn_c from 0.069 to 0.092 C,
-  0.022 C against the specification's 0.02 C (block runs outside CI, not the run named above).
-- The selector offset is measured in a short transient (see the transfer line above).
-- The selector, filters, reference and driver are not drawn.
+- The selector offset's mismatch part is measured in a short transient (see the transfer line
+  above), not in steady state.
+- The selector, filters, reference and driver are not drawn; their wire loads are estimates.
+- The core's netlist carries the emitter routes' resistance but not that of the VDD column, VSS
+  or the L and H buses; signoff's own resistance extraction cannot serve the cell.
