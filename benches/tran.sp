@@ -21,17 +21,19 @@ XCVN vn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .control
 * no transient operating point: a failed op stops the deck
 optran 1 1 1 0 0 0
-tran 5n 300.2u 0 20n
+* 204.2 us: the window's mean lies within 0.002 C of that of a run to 300.2 us at every corner and
+* at tt -40 and 125 C (the same windows read from tran_vdiff.txt of 300.2 us runs, CI of e05f922)
+tran 5n 204.2u 0 20n
 set tranp = $curplot
 let ten = 5e-6
 let d = v(vp) - v(vn)
 * The last four full 32-sub-state cycles are the last 64 us, ending at a clock edge's phase: any 128
 * consecutive sub-states hold each sub-state four times. The settled value is the mean over them.
-meas tran dset avg d from=236.2u to=300.2u
-meas tran dmax max d from=236.2u to=300.2u
-meas tran dmin min d from=236.2u to=300.2u
-meas tran ivdd avg i(vvdd) from=236.2u to=300.2u
-meas tran vnset avg v(vn) from=236.2u to=300.2u
+meas tran dset avg d from=140.2u to=204.2u
+meas tran dmax max d from=140.2u to=204.2u
+meas tran dmin min d from=140.2u to=204.2u
+meas tran ivdd avg i(vvdd) from=140.2u to=204.2u
+meas tran vnset avg v(vn) from=140.2u to=204.2u
 meas tran trdy when v(rdy)=0.8 rise=1
 meas tran tbyp when v(xdut.byp)=0.8 fall=1
 meas tran vnbyp find v(vn) at=tbyp

@@ -203,9 +203,10 @@ these departures:
    pin does; they stand in for the sequencer's output cells.
 8. **The cosim wrapper is `rtl/abotemp_seq_cosim.v`** (SystemVerilog in a .v file), since
    `ngspice vlnggen` names its library after the first argument ending in .v.
-9. **The whole-macro benches use KLU and Gear integration;** tran runs at ngspice's default
-   tolerances with vntol halved, where halving every tolerance moves its dyn_c by 0.012 C at tt
-   (the design review table, "dyn_c convergence").
+9. **The whole-macro benches use KLU and Gear integration;** tran and tran_supply run at
+   ngspice's default tolerances with vntol halved and a 0.1 pC charge tolerance, where halving
+   every tolerance moves tran's dyn_c by 0.0154 C at most over the three corners and tt at -40
+   and 125 C (`make tran_convergence`; the design review table, "dyn_c convergence").
 10. **The sequencer's reset synchroniser runs on the free clock**, so that its flops see clock
    edges while ENS holds them in reset; the rest of the sequencer runs on the gated clock.
 
