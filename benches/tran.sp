@@ -23,6 +23,7 @@ XCVN vn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 optran 1 1 1 0 0 0
 * 204.2 us: the window's mean lies within 0.002 C of that of a run to 300.2 us at every corner and
 * at tt -40 and 125 C (the same windows read from tran_vdiff.txt of 300.2 us runs, CI of e05f922)
+* ripple_c, the window's peak to peak, then holds the tail's last few thousandths of a degree too
 tran 5n 204.2u 0 20n
 set tranp = $curplot
 let ten = 5e-6

@@ -4,10 +4,10 @@ abotemp design review table
 Each finding of the design reviews ("abotemp design review of the plan": R1 to R8 on the plan,
 the second review of the plan's cases 1 and 2, L1 to L5 on the first landing, N2, N4 and N5 on
 the new rows) and each finding of our own runs, with the test or run that covers it and its state.
-Unless a row names another run, figures come from the clean-clone CI run of commit ce7546b
-(``.ci/run`` with an empty HOME, 2026-12-23: ``signoff run`` on both configurations, every
-corner), given as tt / ss_cold / ff_hot, with the core extracted (capacitance only) and the
-other blocks as schematics. "Block runs" are ``signoff sim`` of one bench at one corner, or
+Unless a row names another run, figures come from the clean-clone CI run of commit 5eb27fb
+(``.ci/run`` with an empty HOME, 2026-12-24: ``signoff run`` on both configurations, every
+corner), given as tt / ss_cold / ff_hot, with the core's extracted netlist (Magic's capacitance
+with the emitter routes' resistance) and the other blocks as schematics. "Block runs" are ``signoff sim`` of one bench at one corner, or
 the hold bench run longer outside CI.
 
 .. list-table::
@@ -31,26 +31,26 @@ the hold bench run longer outside CI.
      - serious
      - Iu = 0.5 uA; Iu change over supply and bias mismatch budgeted
      - ``dc_room`` iu_ua, ``dc_supply`` diu_pct
-     - met: dsupply_c 0.0009 / 0.0007 / 0.0011 C, Iu 0.05% over supply
+     - met: dsupply_c 0.0009 / 0.0008 / 0.0011 C, Iu 0.05% over supply
    * - R3
      - the filter input floats while the selector is blanked
      - serious
-     - track-and-hold, hold capacitors (now 4 pF, see L2), half-size dummies
+     - track-and-hold, hold capacitors (now 4 pF, see L2), half-size dummies on both sides of
+       every switch (D4)
      - ``tran`` dyn_c (project row dyn_error, 0.1 C)
-     - met: 0.097 / 0.069 / 0.066 C (at ss_cold about 0.02 C of it is the step control's, see
-       "dyn_c convergence")
+     - met: 0.0052 / 0.0109 / 0.0503 C
    * - R4
      - one mismatch draw must serve all 32 sub-states
      - serious
      - one instance, the sub-states as one DC sweep of one source (in dc_room, of tran's DC twin)
      - ``dc_room`` t1_c beside t_c
-     - met: sigma 0.012 C averaged, 0.45 C for sub-state 0 alone (100 samples)
+     - met: sigma 0.011 C averaged, 0.49 C for sub-state 0 alone (100 samples)
    * - R5
      - wake-up counts overlapped the bias start and the pre-charge
      - serious
      - counts in sequence; the sequencer's reset now also waits for the reference (BOK)
      - ``tran`` wake_us and rdy_err_c, ``startup``
-     - met: wake_us 49.0 / 57.0 / 45.5 us, rdy_err_c 0.014 / 0.12 / 0.028 C
+     - met: wake_us 33.6 / 43.1 / 30.1 us, rdy_err_c 0.011 / 0.012 / 0.012 C
    * - R6
      - switches lack gate drive at ss, -40 C, 1.62 V
      - serious
@@ -77,32 +77,32 @@ the hold bench run longer outside CI.
      - serious
      - ENS = EN, both supplies and BOK, the sequencer's asynchronous reset
      - ``order`` (project row supply_order)
-     - met: 207 / 212 / 207 clocks
+     - met: 199.4 / 204.4 / 199.4 clocks (limit 186)
    * - S2
      - (second review, case 2) 1% unit mismatch would break the ripple row when hot
      - serious
      - unit mirror L = 20 + 10 um (0.31% sigma)
      - ``tran_mm`` at ff_hot (schematic cells)
-     - met: 0.087 C with the 3-sigma tone of the 0.4% budget
+     - met: 0.086 C with the 3-sigma tone of the 0.4% budget
    * - L1
      - tran's DC twin solved by KLU, 0.32 mV high at tt
      - serious
      - the twin is a circuit of its own, swept with the default sparse solver and the DC benches'
        tolerances after the transient (solved inside the transient's circuit it settled in a false
        state); tran with Gear at tolerances where halving them moves dyn_c by 0.02 C or less
-     - ``tran`` dc_avg_mv 70.9752 mV at tt equals dc_supply's 1.8 V point with the whole driver
-       (70.9752 mV); convergence runs below
-     - reference fixed; convergence shown at tt (0.012 C), 0.022 C at ss_cold: open in
-       signoff/pending (dyn_c_convergence); see "dyn_c convergence"
+     - ``tran`` dc_avg_mv against dc_supply's 1.8 V point with the whole driver (equal to 0.1 uV
+       when it was fixed); ``make tran_convergence`` (table "dyn_c convergence")
+     - met: reference fixed; halving every tolerance moves dyn_c 0.0154 C at most over the three
+       corners and tt at -40 and 125 C (see "dyn_c convergence", and D4)
    * - L2
      - the selector's pfet wells on EA and EB put the output 2.1 to 2.2 C high
      - serious
      - wells on the hold nodes; the hold capacitors 2 to 4 pF (the opening switch's charge differs
        between the two levels, and the filter's slow coupling turns it into an offset near 1/C)
      - ``tran`` dyn_c and dyn_signed_c; ``hold`` (project row selector_offset)
-     - met: dyn_c 0.097 / 0.069 / 0.066 C; dyn_signed_c at tt -0.060 / -0.097 / -0.180 C at
-       -40 / 27 / 125 C, a spread of 0.12 C (budget 0.3 C); selector_offset sigma 0.064 C (30
-       samples, limit 0.088 C)
+     - met: dyn_c 0.0052 / 0.0109 / 0.0503 C; dyn_signed_c at tt -0.017 / +0.005 / +0.016 C at -40 / 27 / 125 C (see D4);
+       selector_offset sigma 0.072 C (30 samples, limit 0.088 C; 0.064 C before the emitter-side
+       dummies, which add their own mismatch)
    * - L3
      - 7.29 uA into VDD at ff_hot with VDDD absent and EN low
      - serious
@@ -117,7 +117,7 @@ the hold bench run longer outside CI.
        power-down), BOK into the sequencer's reset
      - ``startup`` (three events), ``brownout`` (whole macro, tt)
      - met: settle_us 4.9 / 7.1 / 5.7 us; after the dip RDY falls within 1.6 us and rises again
-       196 clocks after the dip, within 0.003 C of the settled output
+       188.4 clocks after the dip, within 0.002 C of the settled output
    * - L5
      - the sensitivity is 2.2% above (k/q) ln 15
      - note
@@ -136,7 +136,7 @@ the hold bench run longer outside CI.
      - minor
      - tran prints dyn_signed_c
      - ``tran`` at tt, -40 / 27 / 125 C
-     - met: spread 0.12 C, under 0.3 C
+     - met: spread 0.033 C, under 0.3 C
    * - B1
      - the reference's loop had 26 to 28 deg of phase margin at every corner (found by the new
        bias_loop bench; the earlier design too)
@@ -175,9 +175,8 @@ the hold bench run longer outside CI.
      - each unit's current is read from its own mirror device in the 32 sub-states of tran's DC
        twin, on the high and on the low branch
      - ``model`` agree_c
-     - met: 0.0011 / 0.0004 / 0.0015 C (block runs at commit 0b7fa18, after the low-branch
-       currents were read at their own sub-states; the sweep of 16 points had been indexed as one
-       of 32)
+     - met: 0.0015 / 0.0005 / 0.0011 C (before the low-branch currents were read at their own
+       sub-states, the sweep of 16 points had been indexed as one of 32)
    * - Q1
      - with EN_S low from power-up the sequencer's registers stayed unknown in Icarus (no reset
        edge, and the synchroniser's clock is gated), and 23 of 24 outputs went x when EN_S rose;
@@ -186,23 +185,22 @@ the hold bench run longer outside CI.
      - the synchroniser runs on the free clock, so its flops see edges while EN_S holds them;
        the pulse is gone from the Verilator bench
      - ``seq_reset`` (locked row), fault seq_no_reset
-     - met: 0 unknown outputs, RDY 194 clocks after EN_S
+     - met: 0 unknown outputs, RDY 186 clocks after EN_S
    * - Q2
      - the Yosys front ends rejected the count's reset written as one condition of EN_S and the
        synchroniser
      - minor
      - the asynchronous and the synchronous reset as two branches
      - ``flow``
-     - met: setup 4.443 ns, hold 0.171 ns, 0 violations (block run)
+     - met: setup 2.746 ns, hold 0.171 ns, 0 violations
    * - Q3
-     - RDY rises 202.4 clocks after EN at ss_cold (101.2 us, tran), over the specification's
-       at most 200 clocks after enable: the count is 194 clocks from ENS, which waits for the
+     - RDY rose 202.4 clocks after EN at ss_cold (101.2 us, tran), over the specification's
+       at most 200 clocks after enable: the count was 194 clocks from ENS, which waits for the
        reference to start
      - serious
-     - none yet: a shorter count must come with the rows that hold a whole count
-       (supply_order, brownout_rdy); listed in signoff/pending
+     - see D1
      - project row rdy_time (``tran`` rdy_us, 100 us)
-     - open
+     - closed by D1
    * - D1
      - RDY rose 202.4 clocks after EN at ss_cold (tran) and 200.4 at the crossing ff, 125 C,
        1.62 V, over the specification's 200: the 24-clock bias wait was sized for a count from
@@ -212,7 +210,10 @@ the hold bench run longer outside CI.
        unblanked (N_LOW); RDY at 184 (186 from ENS); rows supply_order and brownout_rdy hold 186
      - project row rdy_time (``tran`` rdy_us, 100 us) at every corner; ``tran`` at ff_hot_lowv
        once (see "The crossings"); ``seq_rtl``, ``order``, ``brownout``
-     - @D1STATE@
+     - met: RDY 95.7 / 97.2 / 94.7 us after EN (191.4 / 194.4 / 189.4 clocks), 192.4 clocks at
+       ff_hot_lowv; wake-up 33.6 / 43.1 / 30.1 us, so the stretch line (50 us) is met as well;
+       rdy_err_c 0.011 / 0.012 / 0.012 C; supply_order 199.4 / 204.4 / 199.4 clocks,
+       brownout_rdy 188.4 clocks
    * - D2
      - EA and EB were sensed where the crossbar's current joined the emitter lines, +58 uV
        (0.25 C) on averaged VP-VN that the capacitance-only extraction could not see
@@ -234,7 +235,8 @@ the hold bench run longer outside CI.
      - ``tests/test_layout.py`` (pytest with the klayout module): equal A and B centroids, the
        full dummy ring, equal route lengths per layer for A and B, the units' order; planted case
        tests/cases/quad_aabb.patch (A A / B B), which the centroid assertion must catch
-     - met: @D3STATE@
+     - met: the test passes on the drawn core and its planted case fails the centroid assertion
+       alone (pytest in the CI run)
    * - D4
      - halving tran's tolerances moved dyn_c by 0.022 C at ss_cold (0.02 C allowed); the running
        output moved 0.155 C between 1.62 and 1.98 V at ff, 125 C, where the static average moved
@@ -248,7 +250,10 @@ the hold bench run longer outside CI.
        tran_convergence``, table "dyn_c convergence"); project rows dyn_error_typical (tt, -40
        and 125 C) and supply_change_running (``tran_supply`` at ff_hot); the 27 C pair once
        outside CI
-     - @D4STATE@
+     - met: dyn_c 0.0052 / 0.0109 / 0.0503 C, at tt 0.017 and 0.016 C at -40 and 125 C (was
+       0.18 C at 125 C); halving every tolerance moves it 0.0154 C at most; supply_change_running
+       +0.015 C at ff, 125 C (was 0.155 C); the 27 C pair (``make supply_27``, commit 58a5ce3)
+       +0.004 / -0.029 / +0.007 C; selector_offset sigma 0.072 C (limit 0.088 C)
    * - D5
      - no wire load on the 36 gate routes from the driver to the core, the selector's eight gate
        lines, the bypass, ENA, PD and BOK
@@ -257,7 +262,7 @@ the hold bench run longer outside CI.
        marked as estimates in abotemp_analog, 1.2 to 25 fF; no series resistance (the longest,
        ENA, about 100 ohm against its driver's kilohms)
      - ``tran`` and ``hold`` on the loaded netlist
-     - @D5STATE@
+     - done: tran and hold ran on the loaded netlist in the CI run (figures under R3 and L2)
    * - D6
      - the model is compared only where it was fitted; its check cannot see a stuck swap
      - serious
@@ -272,7 +277,8 @@ the hold bench run longer outside CI.
        own 2 pF reset to VSS through a transmission gate, bottom-plate sampling); sampling
        condition and acquisition time in the datasheet
      - project row adc_sampling (``sample`` err_c, 0.1 C, every corner)
-     - @D7STATE@
+     - met: err_c 0.0033 / 0.0173 / 0.0001 C, acquisition 183 / 227 / 141 us; at the crossings
+       242 / 142 / 133 us (ff_hot_rchigh / ff_hot_lowv / ss_cold_rclow, block runs at 2c39cc6)
    * - D8
      - a new user's ``make demo`` stopped at once; the datasheet's accuracy and interface tables
        were missing
@@ -438,21 +444,19 @@ filter's budget lines, which move at the passive crossings.
 CI time
 -------
 
-The clean-clone run named in the README (commit ce7546b, nothing else running on the machine):
-127.0 core-minutes of user time and 1.1 of system time, about 35 minutes with four simulations
-at once (commit 8d02f27 read 135.8, with the same figures). It adds to the run of commit dc14e24 (132.8 core-minutes: tran 68 in five runs of 12 to
-15 minutes, dc_temp 21, order 12, hold 7, pd 7, tran_mm 5, brownout 4, dc_supply 2.5, drv 2,
-dc_room 1.3, the faults and the core's configuration about 3) the flow (about 1.3
-core-minutes in a block run), the model bench (about 4 s a corner), the reset test and the two
-new faults, whose own runs are short.
+The clean-clone run named in the README (commit 5eb27fb, nothing else running on the machine):
+179.4 core-minutes of user time and 1.3 of system time, 48.6 minutes with four
+simulations at once. Its tran runs end at 204.2 us; the window's mean then lies within 0.002 C
+of a run to 300.2 us at every corner and at tt -40 and 125 C (read from the waveforms of the
+clean-clone run of commit e05f922, whose tran ran to 300.2 us). That run read 262.4
+core-minutes while four to six block simulations ran beside it on the same machine for half of
+its 70 minutes. The same 40 us of the tran deck at tt took 354 s of CPU time with eight
+simulations on the machine and 121 s with four, so CPU time measured this way moves by a
+factor of about three with the machine's load, and each figure here holds for its own run.
+The benches added since the previous landing are sample (three corners) and tran_supply (two
+runs to 116.2 us at ff_hot).
 
-The clean-clone run of the previous landing took 247.6 core-minutes; tran's five runs were
-then at 0.7 of every default tolerance. Then tran moved to the second row of the convergence
-table (936 against 1177 s at tt), order, pd, brownout and tran_mm to a charge tolerance of
-1 pC and the first three to reltol 2e-3 (their figures unchanged at tt; see the design
-failure notes), brownout to a timeline 40 us shorter, dc_room to tran's DC twin (100 samples
-in 1.7 core-minutes), and dc_supply to re-reading the circuit at each supply point so that its
-nodesets follow VDD (ff_hot 11 minutes to 50 s). An intermediate clean-clone run (commit
-283f6f2) read 202.5 core-minutes while block simulations of these changes ran beside it on the
-same machine; its tran runs took 22 minutes each against 13 to 15 here, so CPU time measured
-this way moves by half with the machine's load.
+The earlier landings' runs: 127.0 core-minutes at commit ce7546b (tran 68 in five runs of 12 to
+15 minutes, dc_temp 21, order 12, hold 7, pd 7, tran_mm 5, brownout 4, dc_supply 2.5, drv 2,
+dc_room 1.3, the faults and the core's configuration about 3, in the run of commit dc14e24);
+247.6 core-minutes in the landing before, with tran at 0.7 of every default tolerance.

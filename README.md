@@ -10,12 +10,16 @@ VP and VN; no trim exists. Requirement: "abotemp specification" (0.5 C nonlinear
 -40..125 C, 0.3 C 3-sigma spread, wake-up in 100 us, 0.25 C ripple, 0.3 C over supply, 80 uA,
 1 uA disabled).
 
-**State: every block at transistor level, the core drawn, extracted and simulated in every
-bench; the real-number model, the sequencer's reset test and flow, and the datasheet
-([doc/datasheet.md](doc/datasheet.md)) are built. Nothing is signed off:** RDY comes 202.4 clocks
-after EN at ss_cold against the specification's 200, and stretch lines and other open items stand
-in `signoff/pending`, which CI prints. Only a `signoff run` whose last line is `SIGNOFF PASS` is
-signed off.
+**State: every block at transistor level, the core drawn, extracted with its emitter routes'
+resistance and simulated in every bench; the real-number model, the sequencer's reset test and
+flow, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) are built.** In the clean-clone
+CI run named under Results, `signoff run` ends with `SIGNOFF PASS` for the macro
+(signoff/abotemp.toml) and for the drawn core (signoff/abotemp_core.toml): every row of the
+specification and of the project is met at tt, ss_cold and ff_hot. Only a `signoff run` whose
+last line is `SIGNOFF PASS` is signed off. Open items stand in `signoff/pending`, which CI
+prints: the filter's stretch budget lines at the corners, the selector offset's mismatch in
+steady state, the blocks not yet drawn and their estimated wire loads, and the resistance that
+the core's netlist leaves out ('tool:' row).
 
 ```
  EN ─────┬──────────────────────────────────────┐         VDDD domain │ VDD domain
@@ -57,14 +61,16 @@ sequencer's Verilator bench drives the model on its nominal tt parameters (`mode
 and checks that the model's output stays within 0.5 C of its settled value once RDY is high.
 
 The long studies run outside CI with `make model_studies`. The figures below come from its run
-at commit 4b75859, whose model, benches and RTL are those of ce7546b but for comments and one deck-writing loop; the model column is the
-model's, the last column the transistors' from the CI run named under Results.
+at commit 4b75859, on the design before the Kelvin core, the selector's emitter-side dummies
+and the new wake-up counts (its selector offset input, 0.064 C, is the earlier selector's); the
+model column is the model's, the last column the transistors' from the CI run named under
+Results.
 
 | study | how | model | transistors, for comparison |
 |---|---|---|---|
-| mismatch | 10,000 samples at tt, 27 C: units 0.347% sigma, PNP saturation current 0.282%, ideality 5.9e-5 (the kit's own mismatch model, through 20 seeded samples of the model bench), selector offset 0.064 C (row selector_offset) | reading sigma 0.0647 C, 3 sigma 0.194 C, worst 0.252 C | dc_room 3 sigma 0.036 C without the selector; with the selector_offset row's 3 sigma added, 0.23 C |
+| mismatch | 10,000 samples at tt, 27 C: units 0.347% sigma, PNP saturation current 0.282%, ideality 5.9e-5 (the kit's own mismatch model, through 20 seeded samples of the model bench), selector offset 0.064 C (row selector_offset) | reading sigma 0.0647 C, 3 sigma 0.194 C, worst 0.252 C | dc_room 3 sigma 0.032 C without the selector; with the selector_offset row's 3 sigma (0.217 C) added, 0.25 C |
 | linearity | the 32 sub-states at every degree from -40 to 125 C, read by tools/nonlin.py | nl 0.206 / 0.204 / 0.217 C, n_eff 1.0224 / 1.0213 / 1.0237 | dc_temp in 5 C steps: nl 0.185 / 0.179 / 0.197 C, n_eff 1.0224 / 1.0215 / 1.0238 |
-| ripple tone | 100 transients at ff_hot parameters, 27 C, random unit errors of the kit's spread | mean 0.026 C, worst 0.059 C | tran_mm at ff_hot with a 3-sigma pattern at the 0.4% budget: 0.087 C (schematic) |
+| ripple tone | 100 transients at ff_hot parameters, 27 C, random unit errors of the kit's spread | mean 0.026 C, worst 0.059 C | tran_mm at ff_hot with a 3-sigma pattern at the 0.4% budget: 0.086 C (schematic) |
 
 No study failed. The model's nonlinearity lies above the 0.2 C stretch line at every corner while
 dc_temp's lies under it: the model's ideality is a quadratic through three temperatures and is
@@ -102,51 +108,54 @@ says which netlist each figure comes from.
 
 | row | figure | limit | tt | ss_cold | ff_hot | unit | source |
 |---|---|---|---|---|---|---|---|
-| nonlinearity | dc_temp.nl_c | <= 0.5 | 0.1854 | 0.1794 | 0.197 | C | extracted core |
-| mismatch_spread | dc_room.t_c | <= 0.1 (sigma of 100) | 0.01195 | - | - | C | extracted core |
-| wake_up | tran.wake_us | <= 100 | 48.96 | 56.96 | 45.45 | us | extracted core |
-| ripple | tran.ripple_c | <= 0.25 | 0.0003428 | 0.001071 | 0.0001286 | C | extracted core |
-| supply_change | dc_supply.dsupply_c | <= 0.3 | 0.0008526 | 0.0007492 | 0.00112 | C | extracted core |
-| supply_current | tran.iq_ua | <= 80 | 11.84 | - | - | uA | extracted core |
-| pd_current | pd.pd_ivdd_ua | <= 1 | 0.0007505 | 0.0006841 | 0.02267 | uA | extracted core |
-| nonlinearity_stretch | dc_temp.nl_c | <= 0.2 (stretch) | 0.1854 | 0.1794 | 0.197 | C | extracted core |
-| wake_up_stretch | tran.wake_us | <= 50 (stretch) | 48.96 | 56.96 | 45.45 | us | extracted core |
-| output_function | tran.dyn_c | <= 0.5 | 0.09688 | 0.06914 | 0.06589 | C | extracted core |
-| output_function_typical | tran.dyn_c | <= 0.5 | 0.06028, 0.1804 | - | - | C | extracted core |
+| nonlinearity | dc_temp.nl_c | <= 0.5 | 0.1853 | 0.1792 | 0.1968 | C | extracted core |
+| mismatch_spread | dc_room.t_c | <= 0.1 (sigma of 100) | 0.01072 | - | - | C | extracted core |
+| wake_up | tran.wake_us | <= 100 | 33.6 | 43.13 | 30.15 | us | extracted core |
+| ripple | tran.ripple_c | <= 0.25 | 0.004843 | 0.001628 | 0.003171 | C | extracted core |
+| supply_change | dc_supply.dsupply_c | <= 0.3 | 0.000855 | 0.0007525 | 0.001123 | C | extracted core |
+| supply_current | tran.iq_ua | <= 80 | 11.93 | - | - | uA | extracted core |
+| pd_current | pd.pd_ivdd_ua | <= 1 | 0.0007519 | 0.0006805 | 0.02267 | uA | extracted core |
+| nonlinearity_stretch | dc_temp.nl_c | <= 0.2 (stretch) | 0.1853 | 0.1792 | 0.1968 | C | extracted core |
+| wake_up_stretch | tran.wake_us | <= 50 (stretch) | 33.6 | 43.13 | 30.15 | us | extracted core |
+| output_function | tran.dyn_c | <= 0.5 | 0.005163 | 0.01088 | 0.05025 | C | extracted core |
+| output_function_typical | tran.dyn_c | <= 0.5 | 0.01697, 0.01589 | - | - | C | extracted core |
 | startup | startup.settle_us | <= 12 | 4.906 | 7.145 | 5.688 | us | schematic |
 | bias_stability | bias_loop.pm_deg | >= 45 | 55.28 | 55.16 | 56.57 | deg | schematic |
-| model_agreement | model.agree_c | <= 0.2 | 0.0011 | 0.0004 | 0.0015 | C | model, block runs on the extracted core (signoff sim at commit 0b7fa18, see below) |
+| model_agreement | model.agree_c | <= 0.2 | 0.0015 | 0.0005 | 0.0011 | C | model, block runs on the extracted core |
 | seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  | RTL and model |
-| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks | RTL and model |
+| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 186 | - | - | clocks | RTL and model |
 | seq_reset | seq_reset.unknown_outputs | <= 0 | 0 | - | - |  | RTL |
-| flow_setup_slack | flow.setup_slack_ns | >= 0 | 4.443 | - | - | ns | routed layout |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 | 2.746 | - | - | ns | routed layout |
 | flow_hold_slack | flow.hold_slack_ns | >= 0 | 0.171 | - | - | ns | routed layout |
 | flow_violations | flow.violations | <= 0 | 0 | - | - |  | routed layout |
 | vp_high | dc_temp.vdiff_min_mv | >= 40 | 55.06 | 55.08 | 55.04 | mV | extracted core |
-| dyn_error | tran.dyn_c | <= 0.1 | 0.09688 | 0.06914 | 0.06589 | C | extracted core |
-| selector_offset | hold.hold_c | <= 0.088 (sigma of 30) | 0.06443 | - | - | C | extracted core |
-| ripple_mismatch | tran_mm.ripple_c | <= 0.25 | - | - | 0.08729 | C | schematic |
-| rdy_error | tran.rdy_err_c | <= 0.5 | 0.01354 | 0.1232 | 0.02833 | C | extracted core |
-| pd_outputs | pd.pd_vout_mv | <= 1 | 0.000364 | 0.0006016 | 0.003956 | mV | extracted core |
-| supply_order | order.order_rdy_clocks | >= 194 | 207.4 | 212.4 | 207.4 | clocks | extracted core |
-| brownout_rdy | brownout.dip_rdy_clocks | >= 194 | 196.4 | - | - | clocks | extracted core |
-| brownout_error | brownout.dip_err_c | <= 0.5 | 0.003043 | - | - | C | extracted core |
+| dyn_error | tran.dyn_c | <= 0.1 | 0.005163 | 0.01088 | 0.05025 | C | extracted core |
+| dyn_error_typical | tran.dyn_c | <= 0.1 | 0.01697, 0.01589 | - | - | C | extracted core |
+| supply_change_running | tran_supply.drun_c | <= 0.3 | - | - | 0.01538 | C | extracted core |
+| selector_offset | hold.hold_c | <= 0.088 (sigma of 30) | 0.07237 | - | - | C | extracted core |
+| ripple_mismatch | tran_mm.ripple_c | <= 0.25 | - | - | 0.08592 | C | schematic |
+| rdy_error | tran.rdy_err_c | <= 0.5 | 0.01148 | 0.0117 | 0.01157 | C | extracted core |
+| pd_outputs | pd.pd_vout_mv | <= 1 | 0.0003659 | 0.0006181 | 0.003956 | mV | extracted core |
+| supply_order | order.order_rdy_clocks | >= 186 | 199.4 | 204.4 | 199.4 | clocks | extracted core |
+| brownout_rdy | brownout.dip_rdy_clocks | >= 186 | 188.4 | - | - | clocks | extracted core |
+| brownout_error | brownout.dip_err_c | <= 0.5 | 0.002443 | - | - | C | extracted core |
 | headroom | headroom.overdrive_mv | >= 150 | - | 184.4 | - | mV | schematic |
 | drv_margin | drv.margin_ns | >= 5 | 16.14 | 16.11 | 15.12 | ns | schematic |
 | filter_attenuation | sel_filt.att62k_db | >= 24 (stretch) | 25.92 | 28.75 | 23.08 | dB | schematic |
 | filter_tau | sel_filt.tau_dom_us | <= 25 (stretch) | 21.83 | 26.15 | 18.13 | us | schematic |
 | noise | noise.noise_c | (stretch) | 0.132 | 0.1162 | 0.1525 | C | extracted core |
-| substate_spread | dc_room.t1_c | (sigma of 100) (stretch) | 0.4536 | - | - | C | extracted core |
+| substate_spread | dc_room.t1_c | (sigma of 100) (stretch) | 0.49 | - | - | C | extracted core |
 | unit_current | model.iu_ua | >= 0.35 <= 0.75 | 0.4977 | 0.4515 | 0.569 | uA | model, block runs on the extracted core |
-| rdy_time | tran.rdy_us | <= 100 | 99.7 | 101.2 | 98.7 | us | extracted core |
-| core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1282 | 0.1294 | 0.1272 | C | extracted core |
+| adc_sampling | sample.err_c | <= 0.1 | 0.003299 | 0.0173 | 0.000146 | C | extracted core |
+| rdy_time | tran.rdy_us | <= 100 | 95.7 | 97.2 | 94.7 | us | extracted core |
+| core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1281 | 0.1292 | 0.1272 | C | extracted core |
 
-Figures from `clean-clone .ci/run of commit ce7546b, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
+Figures from `clean-clone .ci/run of commit 5eb27fb, 2026-12-24`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (Magic's capacitance with the emitter routes' resistance) with the other blocks as schematics.
 
-The model_agreement figures come from `signoff sim` of the model bench at commit 0b7fa18, which
-reads each unit's low-branch current at its own sub-state (the run named above read 0.0009 /
-0.0008 / 0.0017 C with a mis-indexed sweep). The planted faults (ls_stuck, no_startup, bias_r1_wide, seq_swap_stuck and seq_no_reset in the
-macro's configuration, core_dummy_on_ea in the core's) were each caught in the same run.
+The planted faults (ls_stuck, no_startup, bias_r1_wide, seq_swap_stuck and seq_no_reset in the
+macro's configuration, core_dummy_on_ea in the core's) were each caught in the same run, which
+ended `SIGNOFF PASS` for both configurations and took 179.4 core-minutes of user time (48.6
+minutes with four simulations at once, nothing else running on the machine).
 
 ## Using it
 
@@ -156,8 +165,11 @@ Two commands do all set-up on a machine with the tools below:
     make test     # the core's layout, pytest, the sequencer's Verilator bench, and signoff run
                   # on signoff/abotemp.toml and signoff/abotemp_core.toml
 
-Outside CI, `make model_studies` runs the model's long studies and `make plots` draws the
-datasheet's plots from the last `signoff run`.
+Outside CI, `make model_studies` runs the model's long studies, `make plots` draws the
+datasheet's plots from the last `signoff run`, and `make crossings`, `make tran_convergence` and
+`make supply_27` make the runs that the design review table and the datasheet record (the
+crossings of the specification's ranges, tran with every tolerance halved, and the running
+output's supply pair at 27 C).
 
 Tools the project needs (not installed by it): **signoff** (the project's sign-off command,
 `signoff help`; the last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed

@@ -75,9 +75,9 @@ process at 125 C and 1.98 V with resistors and capacitors low. VDDD equals VDD a
 The DC temperature sweeps hold each corner's process and supply and sweep -40 to 125 C.
 
 Unless a line names another, every figure here comes from one run, the clean-clone `.ci/run` of
-commit ce7546b on 2026-12-23 (`signoff run` on both configurations, every corner). Where a
-figure says "extracted core", the core is its extracted netlist (capacitance only) and the other
-blocks are schematics; the source column of the results table says which netlist each row
+commit 5eb27fb on 2026-12-24 (`signoff run` on both configurations, every corner). Where a
+figure says "extracted core", the core is its extracted netlist (Magic's capacitance with the
+emitter routes' resistance) and the other blocks are schematics; the source column of the results table says which netlist each row
 used. Figures that are not rows of the results table are printed by the bench named beside them
 in the same run.
 
@@ -99,38 +99,48 @@ Each corner's own fit (dc_temp and tools/nonlin.py):
 
 | corner | slope (uV/C) | n_eff | intercept at 0 C (mV) | nonlinearity (C) | reading error through the typical line (C) |
 |---|---|---|---|---|---|
-| tt | 238.583 | 1.0224 | 64.555 | 0.185 | -0.100 to +0.186 |
-| ss_cold | 238.358 | 1.0215 | 64.569 | 0.179 | -0.083 to +0.276 |
-| ff_hot | 238.901 | 1.0238 | 64.549 | 0.197 | -0.084 to +0.339 |
+| tt | 238.582 | 1.0224 | 64.555 | 0.185 | -0.100 to +0.186 |
+| ss_cold | 238.357 | 1.0215 | 64.569 | 0.179 | -0.082 to +0.277 |
+| ff_hot | 238.900 | 1.0238 | 64.549 | 0.197 | -0.084 to +0.338 |
 
 n_eff is the fitted slope over S0. The nonlinearity is the largest residual against the
 corner's own line, over that line's slope. The reading error is T_read - T at each sweep point.
 Over the three corners and -40 to 125 C, the static reading error lies between -0.10 and
 +0.34 C. The largest errors sit at the ends of the range (plots below).
 
-The running macro settles slightly below the DC average of its 32 static sub-states
-(tran.dyn_signed_c: -0.097 C at tt, -0.069 C at ss_cold, -0.066 C at ff_hot, and at tt
--0.060 C at -40 C and -0.180 C at 125 C). The settled
+The running macro settles within 0.06 C of the DC average of its 32 static sub-states
+(tran.dyn_signed_c: +0.005 C at tt, +0.011 C at ss_cold, +0.050 C at ff_hot, and at tt
+-0.017 C at -40 C and +0.016 C at 125 C). The settled
 VP-VN of the tran bench (settled_mv) read through the typical line gives the reading error of
 the running macro at the five points that the transient covers:
 
 | tran run | settled VP-VN (mV) | reading error (C) |
 |---|---|---|
-| tt, 27 C | 70.9526 | -0.185 |
-| ss_cold, -40 C | 55.0613 | +0.208 |
-| ff_hot, 125 C | 94.4436 | +0.274 |
-| tt, -40 C | 55.0418 | +0.127 |
-| tt, 125 C | 94.3789 | +0.003 |
+| tt, 27 C | 70.9765 | -0.085 |
+| ss_cold, -40 C | 55.0801 | +0.287 |
+| ff_hot, 125 C | 94.4706 | +0.388 |
+| tt, -40 C | 55.0521 | +0.170 |
+| tt, 125 C | 94.4246 | +0.195 |
 
 Mismatch adds a spread on top. The averaged reading at 27 C, typical, over 100 seeded samples
-has a sigma of 0.012 C (row mismatch_spread), and the selector's offset outside the rotation's
-reach has a sigma of 0.064 C over 30 samples (row selector_offset). Added linearly, as the
-selector_offset row budgets them, their 3 sigma is 0.036 + 0.193 = 0.23 C. Widened by that, the
-static reading error becomes -0.33 to +0.57 C over corners and temperature, and the running
-macro's error at the five transient points -0.42 to +0.50 C. The transient has been run at those
+has a sigma of 0.011 C (row mismatch_spread), and the selector's offset outside the rotation's
+reach has a sigma of 0.072 C over 30 samples (row selector_offset). Added linearly, as the
+selector_offset row budgets them, their 3 sigma is 0.032 + 0.217 = 0.25 C. Widened by that, the
+static reading error becomes -0.35 to +0.59 C over corners and temperature, and the running
+macro's error at the five transient points -0.33 to +0.64 C. The transient has been run at those
 five points only. The selector_offset figure comes from a transient of a few microseconds, which
 leaves out the filter's slow coupling, so its mismatch part has not been measured in steady
 state.
+
+### The running output over supply
+
+The tran_supply bench runs the whole macro twice, at VDD 1.98 V and at 1.62 V (VDDD at the
+corner's value), and compares the settled VP-VN over the cycle that ends 116.2 us in. At ff,
+125 C, where the running output moved 0.155 C in the previous landing (design review), it
+moves +0.015 C (row supply_change_running, limit 0.3 C, as the binding supply row). At 27 C
+the same pair, run once outside CI (`make supply_27` at commit 58a5ce3, which has this deck),
+reads +0.004 C at tt, -0.029 C at ss_cold and +0.007 C at ff_hot. The static average's change
+over the same range is the row supply_change (dc_supply): 0.0009 / 0.0008 / 0.0011 C.
 
 ## Results
 
@@ -142,52 +152,55 @@ names the netlist each figure comes from.
 
 | row | figure | limit | tt | ss_cold | ff_hot | unit | source |
 |---|---|---|---|---|---|---|---|
-| nonlinearity | dc_temp.nl_c | <= 0.5 | 0.1854 | 0.1794 | 0.197 | C | extracted core |
-| mismatch_spread | dc_room.t_c | <= 0.1 (sigma of 100) | 0.01195 | - | - | C | extracted core |
-| wake_up | tran.wake_us | <= 100 | 48.96 | 56.96 | 45.45 | us | extracted core |
-| ripple | tran.ripple_c | <= 0.25 | 0.0003428 | 0.001071 | 0.0001286 | C | extracted core |
-| supply_change | dc_supply.dsupply_c | <= 0.3 | 0.0008526 | 0.0007492 | 0.00112 | C | extracted core |
-| supply_current | tran.iq_ua | <= 80 | 11.84 | - | - | uA | extracted core |
-| pd_current | pd.pd_ivdd_ua | <= 1 | 0.0007505 | 0.0006841 | 0.02267 | uA | extracted core |
-| nonlinearity_stretch | dc_temp.nl_c | <= 0.2 (stretch) | 0.1854 | 0.1794 | 0.197 | C | extracted core |
-| wake_up_stretch | tran.wake_us | <= 50 (stretch) | 48.96 | 56.96 | 45.45 | us | extracted core |
-| output_function | tran.dyn_c | <= 0.5 | 0.09688 | 0.06914 | 0.06589 | C | extracted core |
-| output_function_typical | tran.dyn_c | <= 0.5 | 0.06028, 0.1804 | - | - | C | extracted core |
+| nonlinearity | dc_temp.nl_c | <= 0.5 | 0.1853 | 0.1792 | 0.1968 | C | extracted core |
+| mismatch_spread | dc_room.t_c | <= 0.1 (sigma of 100) | 0.01072 | - | - | C | extracted core |
+| wake_up | tran.wake_us | <= 100 | 33.6 | 43.13 | 30.15 | us | extracted core |
+| ripple | tran.ripple_c | <= 0.25 | 0.004843 | 0.001628 | 0.003171 | C | extracted core |
+| supply_change | dc_supply.dsupply_c | <= 0.3 | 0.000855 | 0.0007525 | 0.001123 | C | extracted core |
+| supply_current | tran.iq_ua | <= 80 | 11.93 | - | - | uA | extracted core |
+| pd_current | pd.pd_ivdd_ua | <= 1 | 0.0007519 | 0.0006805 | 0.02267 | uA | extracted core |
+| nonlinearity_stretch | dc_temp.nl_c | <= 0.2 (stretch) | 0.1853 | 0.1792 | 0.1968 | C | extracted core |
+| wake_up_stretch | tran.wake_us | <= 50 (stretch) | 33.6 | 43.13 | 30.15 | us | extracted core |
+| output_function | tran.dyn_c | <= 0.5 | 0.005163 | 0.01088 | 0.05025 | C | extracted core |
+| output_function_typical | tran.dyn_c | <= 0.5 | 0.01697, 0.01589 | - | - | C | extracted core |
 | startup | startup.settle_us | <= 12 | 4.906 | 7.145 | 5.688 | us | schematic |
 | bias_stability | bias_loop.pm_deg | >= 45 | 55.28 | 55.16 | 56.57 | deg | schematic |
-| model_agreement | model.agree_c | <= 0.2 | 0.0011 | 0.0004 | 0.0015 | C | model, block runs on the extracted core (signoff sim at commit 0b7fa18) |
+| model_agreement | model.agree_c | <= 0.2 | 0.0015 | 0.0005 | 0.0011 | C | model, block runs on the extracted core |
 | seq_failures | seq_rtl.failures | <= 0 | 0 | - | - |  | RTL and model |
-| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 194 | - | - | clocks | RTL and model |
+| seq_rdy | seq_rtl.rdy_clocks | <= 200 | 186 | - | - | clocks | RTL and model |
 | seq_reset | seq_reset.unknown_outputs | <= 0 | 0 | - | - |  | RTL |
-| flow_setup_slack | flow.setup_slack_ns | >= 0 | 4.443 | - | - | ns | routed layout |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 | 2.746 | - | - | ns | routed layout |
 | flow_hold_slack | flow.hold_slack_ns | >= 0 | 0.171 | - | - | ns | routed layout |
 | flow_violations | flow.violations | <= 0 | 0 | - | - |  | routed layout |
 | vp_high | dc_temp.vdiff_min_mv | >= 40 | 55.06 | 55.08 | 55.04 | mV | extracted core |
-| dyn_error | tran.dyn_c | <= 0.1 | 0.09688 | 0.06914 | 0.06589 | C | extracted core |
-| selector_offset | hold.hold_c | <= 0.088 (sigma of 30) | 0.06443 | - | - | C | extracted core |
-| ripple_mismatch | tran_mm.ripple_c | <= 0.25 | - | - | 0.08729 | C | schematic |
-| rdy_error | tran.rdy_err_c | <= 0.5 | 0.01354 | 0.1232 | 0.02833 | C | extracted core |
-| pd_outputs | pd.pd_vout_mv | <= 1 | 0.000364 | 0.0006016 | 0.003956 | mV | extracted core |
-| supply_order | order.order_rdy_clocks | >= 194 | 207.4 | 212.4 | 207.4 | clocks | extracted core |
-| brownout_rdy | brownout.dip_rdy_clocks | >= 194 | 196.4 | - | - | clocks | extracted core |
-| brownout_error | brownout.dip_err_c | <= 0.5 | 0.003043 | - | - | C | extracted core |
+| dyn_error | tran.dyn_c | <= 0.1 | 0.005163 | 0.01088 | 0.05025 | C | extracted core |
+| dyn_error_typical | tran.dyn_c | <= 0.1 | 0.01697, 0.01589 | - | - | C | extracted core |
+| supply_change_running | tran_supply.drun_c | <= 0.3 | - | - | 0.01538 | C | extracted core |
+| selector_offset | hold.hold_c | <= 0.088 (sigma of 30) | 0.07237 | - | - | C | extracted core |
+| ripple_mismatch | tran_mm.ripple_c | <= 0.25 | - | - | 0.08592 | C | schematic |
+| rdy_error | tran.rdy_err_c | <= 0.5 | 0.01148 | 0.0117 | 0.01157 | C | extracted core |
+| pd_outputs | pd.pd_vout_mv | <= 1 | 0.0003659 | 0.0006181 | 0.003956 | mV | extracted core |
+| supply_order | order.order_rdy_clocks | >= 186 | 199.4 | 204.4 | 199.4 | clocks | extracted core |
+| brownout_rdy | brownout.dip_rdy_clocks | >= 186 | 188.4 | - | - | clocks | extracted core |
+| brownout_error | brownout.dip_err_c | <= 0.5 | 0.002443 | - | - | C | extracted core |
 | headroom | headroom.overdrive_mv | >= 150 | - | 184.4 | - | mV | schematic |
 | drv_margin | drv.margin_ns | >= 5 | 16.14 | 16.11 | 15.12 | ns | schematic |
 | filter_attenuation | sel_filt.att62k_db | >= 24 (stretch) | 25.92 | 28.75 | 23.08 | dB | schematic |
 | filter_tau | sel_filt.tau_dom_us | <= 25 (stretch) | 21.83 | 26.15 | 18.13 | us | schematic |
 | noise | noise.noise_c | (stretch) | 0.132 | 0.1162 | 0.1525 | C | extracted core |
-| substate_spread | dc_room.t1_c | (sigma of 100) (stretch) | 0.4536 | - | - | C | extracted core |
+| substate_spread | dc_room.t1_c | (sigma of 100) (stretch) | 0.49 | - | - | C | extracted core |
 | unit_current | model.iu_ua | >= 0.35 <= 0.75 | 0.4977 | 0.4515 | 0.569 | uA | model, block runs on the extracted core |
-| rdy_time | tran.rdy_us | <= 100 | 99.7 | 101.2 | 98.7 | us | extracted core |
-| core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1282 | 0.1294 | 0.1272 | C | extracted core |
+| adc_sampling | sample.err_c | <= 0.1 | 0.003299 | 0.0173 | 0.000146 | C | extracted core |
+| rdy_time | tran.rdy_us | <= 100 | 95.7 | 97.2 | 94.7 | us | extracted core |
+| core_nonlinearity | core_dc.nl_c | <= 0.5 | 0.1281 | 0.1292 | 0.1272 | C | extracted core |
 
-Figures from `clean-clone .ci/run of commit ce7546b, 2026-12-23`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (capacitance only) with the other blocks as schematics.
+Figures from `clean-clone .ci/run of commit 5eb27fb, 2026-12-24`; '-' marks a corner that the row does not ask for; 'no value' a run that gave none. 'extracted core': the drawn core's extracted netlist (Magic's capacitance with the emitter routes' resistance) with the other blocks as schematics.
 
 ## Supply current
 
 | condition | tt | ss_cold | ff_hot | unit | source |
 |---|---|---|---|---|---|
-| VDD, running (tran.iq_ua, mean over the last four cycles) | 11.84 | 9.30 | 16.46 | uA | extracted core |
+| VDD, running (tran.iq_ua, mean over the settled window's four cycles) | 11.93 | 9.40 | 16.56 | uA | extracted core |
 | VDD, disabled (row pd_current) | 0.00075 | 0.00068 | 0.023 | uA | extracted core |
 | VDDD, disabled, EN low with both supplies up (pd.pd_ivddd_ua) | 0.074 | 0.058 | 0.111 | uA | extracted core |
 
@@ -320,7 +333,10 @@ the crossings of the specification's ranges (`signoff sim` of tests/cases/crossi
 same commit), the acquisition time was 242.3 us at ff_hot_rchigh, where the filter's time constants
 are longest, 141.8 us at ff_hot_lowv and 133.4 us at ss_cold_rclow, with sampled errors of 0.021,
 0.003 and 0.008 C after the 300 us window. The plot is drawn by `tclsh tools/sample_plot.tcl
-doc/sampling.png RUN_DIR...` from the three corner runs. The bench costs 260 to 345 s of CPU time a
+doc/sampling.png RUN_DIR...` from the three corner runs. In the CI run named at the top, on the present
+netlist (the emitter routes' resistance, the selector's emitter-side dummies and the route
+estimates), the row reads -0.0033 / +0.0173 / +0.0001 C (signed held_c) and the acquisition
+time 183.2 / 226.7 / 141.5 us, the mean shift -0.72 / -0.31 / -1.23 C. The bench costs 260 to 345 s of CPU time a
 corner (user time of the runs above, on a shared machine).
 
 ## Power-down, wake-up and RDY
@@ -345,27 +361,27 @@ through these phases (parameters of rtl/abotemp_seq.sv):
 | 96 on | | filter resistors switched in | |
 | 184 | N_RDY = 184 | RDY rises | |
 
-RDY therefore rises 194 clocks (97 us) after ENS. Measured from EN in the tran bench, the
+RDY therefore rises 186 clocks (93 us) after ENS. Measured from EN in the tran bench, the
 reference's start adds 1.7 to 4.2 us:
 
 | figure | tt | ss_cold | ff_hot | unit | source |
 |---|---|---|---|---|---|
-| output within 0.5 C x S0 of its settled value (row wake_up) | 48.96 | 56.96 | 45.45 | us after EN | extracted core |
-| RDY rises (tran.rdy_us) | 99.70 | 101.20 | 98.70 | us after EN | extracted core |
-| the same in clocks | 199.4 | 202.4 | 197.4 | clocks after EN | extracted core |
-| output error at RDY (row rdy_error) | 0.014 | 0.123 | 0.028 | C | extracted core |
+| output within 0.5 C x S0 of its settled value (row wake_up) | 33.60 | 43.13 | 30.15 | us after EN | extracted core |
+| RDY rises (tran.rdy_us, row rdy_time) | 95.70 | 97.20 | 94.70 | us after EN | extracted core |
+| the same in clocks | 191.4 | 194.4 | 189.4 | clocks after EN | extracted core |
+| output error at RDY (row rdy_error) | 0.011 | 0.012 | 0.012 | C | extracted core |
 
-The output is valid well before RDY (at 114 clocks or less). Note that at ss_cold RDY comes
-202.4 clocks after EN, 2.4 clocks beyond the 200 clocks of the specification's invariant
-counted from EN, because the reference takes longer to start there. The sequencer's own count
-is 194 clocks from its enable (row seq_rdy). The project row rdy_time holds RDY to 100 us after
-EN and is open (see the open items).
+The output is valid well before RDY (at 87 clocks or less). At the crossing ff, 125 C, 1.62 V, which read
+200.4 clocks with the earlier counts, RDY rises 96.2 us (192.4 clocks) after EN (tran once
+outside CI, `signoff sim` of tests/cases/crossings.toml on the design of commit e05f922), within
+the specification's 200 clocks after enable. The sequencer's own count
+is 186 clocks from its enable (row seq_rdy).
 
 A supply that rises while EN is high gives a whole wake-up count in either order. RDY rises
-207.4, 212.4 and 207.4 clocks after the second supply starts to ramp (row supply_order). A VDD
+199.4, 204.4 and 199.4 clocks after the second supply starts to ramp (row supply_order). A VDD
 dip to 0.9 V with EN high stops the reference, so BOK and then ENS fall and reset the sequencer.
-At tt, RDY falls 1.6 us after the dip starts and rises again 196.4 clocks after the dip ends,
-with an output error of 0.003 C at that point (rows brownout_rdy and brownout_error).
+At tt, RDY falls 1.6 us after the dip starts and rises again 188.4 clocks after the dip ends,
+with an output error of 0.002 C at that point (rows brownout_rdy and brownout_error).
 
 ## Plots
 
@@ -400,20 +416,22 @@ diode law of its two PNPs, with saturation current and ideality fitted per devic
 at the currents the device carries, and the sixteen unit currents read from the units' own
 mirror devices. The model bench makes those block runs at each corner and 27 C, runs the model
 under the sequencer and compares its settled VP-VN with the transistors' 32-sub-state average:
-0.0011, 0.0004 and 0.0015 C apart at tt, ss_cold and ff_hot (row model_agreement, limit 0.2 C,
-`signoff sim` of the model bench at commit 0b7fa18; the run named above, whose bench read the
-low-branch unit currents at the wrong sub-states, gave 0.0009, 0.0008 and 0.0017 C). The studies below were made by `make model_studies` at commit 4b75859,
-whose model and benches are those of the run named above but for comments. Every figure in the model column comes
-from the model.
+0.0015, 0.0005 and 0.0011 C apart at tt, ss_cold and ff_hot (row model_agreement, limit 0.2 C).
+The studies below were made by `make model_studies` at commit 4b75859, on the design before the
+Kelvin core, the selector's emitter-side dummies and the new wake-up counts; its selector offset
+input (0.064 C) is the earlier selector's. Every figure in the model column comes from the
+model; the transistors' column from the run named above.
 
 | study | how | model | transistors, for comparison |
 |---|---|---|---|
-| mismatch | 10,000 samples at tt, 27 C. Unit current sigma 0.347%, PNP saturation current 0.282%, ideality 5.9e-5, from the kit's mismatch model through 20 seeded samples of the model bench; selector offset 0.064 C (row selector_offset) | reading sigma 0.0647 C, 3 sigma 0.194 C, worst of 10,000 0.252 C | dc_room: 3 sigma 0.036 C without the selector |
+| mismatch | 10,000 samples at tt, 27 C. Unit current sigma 0.347%, PNP saturation current 0.282%, ideality 5.9e-5, from the kit's mismatch model through 20 seeded samples of the model bench; selector offset 0.064 C (row selector_offset) | reading sigma 0.0647 C, 3 sigma 0.194 C, worst of 10,000 0.252 C | dc_room: 3 sigma 0.032 C without the selector; 0.25 C with the selector_offset row's 3 sigma (0.217 C) |
 | linearity | the 32 sub-states at every degree from -40 to 125 C; ideality and unit current quadratic in temperature through model-bench runs at -40, 27 and 125 C | nonlinearity 0.206 / 0.204 / 0.217 C, n_eff 1.0224 / 1.0213 / 1.0237 | dc_temp every 5 C: 0.185 / 0.179 / 0.197 C, n_eff 1.0224 / 1.0215 / 1.0238 |
-| ripple tone | 100 transients with the ff_hot corner's parameters at 27 C, random unit errors of the kit's spread | mean 0.026 C, worst 0.059 C peak to peak | tran_mm at ff_hot, a 3-sigma pattern at the 0.4% budget: 0.087 C (schematic) |
+| ripple tone | 100 transients with the ff_hot corner's parameters at 27 C, random unit errors of the kit's spread | mean 0.026 C, worst 0.059 C peak to peak | tran_mm at ff_hot, a 3-sigma pattern at the 0.4% budget: 0.086 C (schematic) |
 
-The mismatch study puts the 3-sigma spread of the untrimmed reading at 0.19 C, under the
-specification's 0.3 C, and most of it is the selector's offset, which the rotation cannot reach.
+The mismatch study puts the 3-sigma spread of the untrimmed reading at 0.19 C with the earlier
+selector's offset, under the specification's 0.3 C, and most of it is the selector's offset,
+which the rotation cannot reach; with the present selector's 0.072 C sigma the transistors' sum
+is 0.25 C.
 No study failed. The model's nonlinearity lies above the 0.2 C stretch line at every corner while
 dc_temp's lies under it, because the model's ideality is a quadratic through three temperatures
 and is read at every degree. The binding 0.5 C holds in both.

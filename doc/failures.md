@@ -260,6 +260,15 @@ Each entry: symptom, cause, fix. Newest last within each block.
   at mid-rail and 300 Newton steps removed every fallback at -40 and 27 C (20 and 28 s for 32
   points against 77 and 35 s), but at 125 C the same sweep took 2119 iterations against 1243,
   and the whole dc_temp at tt ran longer than before. Reverted.
+- **CI read 262 core-minutes** (clean-clone run of commit e05f922) against the 200 allowed, with
+  the sample and tran_supply benches added and tran's five runs at 25 to 34 minutes each. Cause:
+  partly the machine's load (block simulations ran beside it; the same 40 us of the tran deck took
+  354 s of CPU time with eight simulations on the machine and 121 s with up to four), partly
+  tran's length: it ran to 300.2 us for a settled window that can end at 204.2 us. Fix: tran ends
+  at 204.2 us, its window 140.2 to 204.2 us (the mean within 0.002 C of the longer run's at every
+  corner and at tt -40 and 125 C, read from that run's waveforms). ripple_c, the window's peak
+  to peak, now holds the tail's last few thousandths of a degree as well (0.0048 C at tt against
+  0.0003 C in the longer run), against the row's 0.25 C.
 
 ## Real-number model
 
