@@ -14,8 +14,9 @@ VP and VN; no trim exists. Requirement: "abotemp specification" (0.5 C nonlinear
 resistance and simulated in every bench; the real-number model, the sequencer's reset test and
 flow, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) are built.** In the clean-clone
 CI run named under Results, `signoff run` ends with `SIGNOFF PASS` for the macro
-(signoff/abotemp.toml) and for the drawn core (signoff/abotemp_core.toml): every row of the
-specification and of the project is met at tt, ss_cold and ff_hot. Only a `signoff run` whose
+(signoff/abotemp.toml) and for the drawn core (signoff/abotemp_core.toml): every binding row
+of the specification and every row that gates is met at tt, ss_cold and ff_hot; of the stretch
+rows, which gate nothing, the filter's two budget lines are missed at one corner each. Only a `signoff run` whose
 last line is `SIGNOFF PASS` is signed off. Open items stand in `signoff/pending`, which CI
 prints: the filter's stretch budget lines at the corners, the selector offset's mismatch in
 steady state, the blocks not yet drawn and their estimated wire loads, and the resistance that
